@@ -1,0 +1,51 @@
+PYTHON ?= python3
+STDCELL_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BENCHES = states compress power bias_loop function
+CONFIGS = $(wildcard signoff/*.toml)
+LIMITS = $(wildcard signoff/*.limits.toml)
+
+.PHONY: all build tables logic typical test pytest signoff cases clean
+
+all: build typical
+
+build: tables logic
+
+tables: build/tables/.done
+
+build/tables/.done: tables/*.py
+	mkdir -p build/tables
+	$(PYTHON) tables/npn.py build/tables
+	$(PYTHON) tables/nmos.py build/tables
+	$(PYTHON) tables/line_driver.py build/tables
+	$(PYTHON) tables/ppf.py build/tables
+	touch $@
+
+logic: build/logic/steer_ctrl.spice
+
+build/logic/steer_ctrl.spice: rtl/steer_ctrl.sv rtl/synth.ys denvmod/netlist.py
+	mkdir -p build/logic
+	cp $(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/cells.lib
+	yosys -q -s rtl/synth.ys -l build/logic/synth.log
+	$(PYTHON) -m denvmod.netlist build/logic/steer_ctrl.json $(STDCELL_DIR)/spice/sg13g2_stdcell.spice steer_ctrl $@
+
+typical: logic
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/denvmod.toml $$bench --corner typical --samples 0 || exit 1; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@cat signoff/pending
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  signoff run $$config || exit 1; \
+	done
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

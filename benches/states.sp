@@ -1,0 +1,92 @@
+denvmod states: operating point and S-parameters in all 16 states
+.include benches/harness.spice
+
+* lo and output ports, mixer capacitance
+vlo lo_p lo_n dc 0 ac 1 portnum 1 z0 100
+vout out_p out_n dc 0 ac 0 portnum 2 z0 100
+cmixer out_p out_n 60f
+
+* common-mode kick at the output, used by the transient only
+ikick_p vdd out_p pwl(0 0 20p 0 30p 1m 40p 0)
+ikick_n vdd out_n pwl(0 0 20p 0 30p 1m 40p 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+setplot const
+* state table, one line a pin: 1 = high in state k (bit 0 = 1-unit group)
+compose on_i_pos0 values 1 0 1 1 0 0 0 0 0 0 0 0 0 1 1 0
+compose on_i_pos1 values 1 1 0 1 0 0 0 0 0 0 0 0 0 1 0 1
+compose on_i_pos2 values 1 1 1 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose on_i_neg0 values 0 0 0 0 0 1 1 0 1 0 1 1 0 0 0 0
+compose on_i_neg1 values 0 0 0 0 0 1 0 1 1 1 0 1 0 0 0 0
+compose on_i_neg2 values 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0
+compose on_i_dump0 values 0 1 0 0 1 0 0 1 0 1 0 0 1 0 0 1
+compose on_i_dump1 values 0 0 1 0 1 0 1 0 0 0 1 0 1 0 1 0
+compose on_i_dump2 values 0 0 0 1 1 1 0 0 0 0 0 1 1 1 0 0
+compose on_q_pos0 values 0 1 1 0 1 0 1 1 0 0 0 0 0 0 0 0
+compose on_q_pos1 values 0 1 0 1 1 1 0 1 0 0 0 0 0 0 0 0
+compose on_q_pos2 values 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0 0
+compose on_q_neg0 values 0 0 0 0 0 0 0 0 0 1 1 0 1 0 1 1
+compose on_q_neg1 values 0 0 0 0 0 0 0 0 0 1 0 1 1 1 0 1
+compose on_q_neg2 values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 0
+compose on_q_dump0 values 1 0 0 1 0 1 0 0 1 0 0 1 0 1 0 0
+compose on_q_dump1 values 1 0 1 0 0 0 1 0 1 0 1 0 0 0 1 0
+compose on_q_dump2 values 1 1 0 0 0 0 0 1 1 1 0 0 0 0 0 1
+op
+let supply = v(vdd)
+set vdd_level = "$&supply"
+set vce_min = 10
+set iref_pin = 0
+
+set k = 0
+while $k < 16
+  * steering pins of state k
+  foreach pin i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
+    let level = $vdd_level * const.on_{$pin}[$k]
+    alter va_$pin $&level
+  end
+
+  op
+  * every npn13G2 has its emitter on vss
+  let vce = v(iref)
+  foreach node xdut.xvga_i.col_a xdut.xvga_i.col_b xdut.xvga_q.col_a xdut.xvga_q.col_b out_p out_n
+    if v($node) < vce
+      let vce = v($node)
+    end
+  end
+  if vce < $vce_min
+    set vce_min = "$&vce"
+  end
+  if $k = 0
+    let pin_voltage = v(iref)
+    set iref_pin = "$&pin_voltage"
+  end
+
+  sp lin 3 24.0e9 24.25e9 0
+  if $k < 10
+    wrdata sp_0{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  else
+    wrdata sp_{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  end
+  let next = $k + 1
+  set k = "$&next"
+end
+
+* common-mode ring-down after a kick at the output, state 0
+foreach pin i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
+  let level = $vdd_level * const.on_{$pin}[0]
+  alter va_$pin $&level
+end
+tran 1p 1.5n
+let common = (v(out_p) + v(out_n)) / 2
+let deviation = abs(common - common[0])
+meas tran cm_early max deviation from=0.1n to=0.6n
+meas tran cm_late max deviation from=1.0n to=1.5n
+let cm_ratio = cm_late / cm_early
+
+echo "vce_min_v = $vce_min"
+echo "cm_decay_ratio = $&cm_ratio"
+echo "iref_pin_v = $iref_pin"
+.endc
+.end

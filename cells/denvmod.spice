@@ -1,0 +1,39 @@
+.subckt denvmod lo_p lo_n out_p out_n iref
++ i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2
++ q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
++ vdd vss
+
+* input shunt inductor, centre tap to vss
+lin_p lo_p lin_p1 0.375n
+rin_p lin_p1 vss 4.74
+lin_n lo_n lin_n1 0.375n
+rin_n lin_n1 vss 4.74
+
+xppf lo_p lo_n vb_vga i_p i_n q_p q_n vss ppf
+
+xvga_i i_p i_n sum_p sum_n i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 vdd vss vga
+xvga_q q_p q_n sum_p sum_n q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd vss vga
+
+* sum tank, centre tap fed through a damping resistor
+ls_p sum_p ls_p1 98p
+rs_p ls_p1 sum_ct 1.24
+ls_n sum_n ls_n1 98p
+rs_n ls_n1 sum_ct 1.24
+rs_ct sum_ct vdd 10
+
+xdrv sum_p sum_n out_p out_n vb_drv vss driver
+
+* driver tank
+ld_p out_p ld_p1 145p
+rd_p ld_p1 vdd 1.83
+ld_n out_n ld_n1 145p
+rd_n ld_n1 vdd 1.83
+
+xbias iref vb_vga vb_drv vdd vss bias
+
+* wire loads
+cw_sum_p sum_p vss 10f
+cw_sum_n sum_n vss 10f
+cw_out_p out_p vss 10f
+cw_out_n out_n vss 10f
+.ends denvmod

@@ -1,0 +1,101 @@
+"""Post step of the function bench: states in sector and recovery after each load."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from denvmod import tone
+
+FREQUENCY_HZ = 24.125e9
+STEP_DEG = 22.5
+SECTOR_DEG = 11.25
+AMPLITUDE_DB = 3.0
+SETTLED_CYCLES = 24
+
+
+def rising_edges(time, value, threshold):
+    above = value > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def loads(wave, supply):
+    """(time, state) of every rising clock edge with load high."""
+    time = wave["time"]
+    result = []
+    for edge in rising_edges(time, wave["clock"], supply / 2):
+        at = np.searchsorted(time, edge)
+        if wave["loading"][at] > supply / 2:
+            word = sum(1 << bit for bit in range(4) if wave[f"bit{bit}"][at] > supply / 2)
+            result.append((edge, word))
+    return result
+
+
+def whole_cycles_before(end, cycles):
+    return (np.floor(end * FREQUENCY_HZ * (1 + 1e-12)) - cycles) / FREQUENCY_HZ
+
+
+def in_sector(phasor, reference, state):
+    error = (np.degrees(np.angle(phasor / reference)) - STEP_DEG * state + 180) % 360 - 180
+    level = 20 * np.log10(abs(phasor) / abs(reference))
+    return abs(error) <= SECTOR_DEG and abs(level) <= AMPLITUDE_DB
+
+
+def evaluate(wave, supply):
+    time, out = wave["time"], wave["out_diff"]
+    schedule = loads(wave, supply)
+    if not schedule or schedule[0][1] != 0:
+        raise tone.ToneError(f"the first load must be state 0, loads found: {schedule}")
+    ends = [start for start, _ in schedule[1:]] + [time[-1]]
+    settled = []
+    for (start, state), end in zip(schedule, ends):
+        window = whole_cycles_before(end, SETTLED_CYCLES)
+        if window < start:
+            raise tone.ToneError(f"slot of state {state} at {start * 1e9:.2f} ns is too short")
+        settled.append(tone.tone(time, out, FREQUENCY_HZ, window, SETTLED_CYCLES))
+    reference = settled[0]
+
+    passed = set()
+    recovery = 0.0
+    for (start, state), end, phasor in zip(schedule, ends, settled):
+        if in_sector(phasor, reference, state):
+            passed.add(state)
+        first = np.ceil(start * FREQUENCY_HZ) / FREQUENCY_HZ
+        last_out = start
+        cycle = first
+        while cycle + 1 / FREQUENCY_HZ <= end:
+            if not in_sector(tone.tone(time, out, FREQUENCY_HZ, cycle, 1), reference, state):
+                last_out = cycle + 1 / FREQUENCY_HZ
+            cycle += 1 / FREQUENCY_HZ
+        recovery = max(recovery, last_out - start)
+    return {"states_loaded": len({state for _, state in schedule}),
+            "states_in_sector": len(passed), "recovery_ns": recovery * 1e9}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        print("function: no run folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        log = (Path(folder) / "run.log").read_text()
+        found = re.findall(r"^supply_v\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise tone.ToneError("run.log has no supply_v")
+        columns = ["time", "out_diff", "clock", "loading", "bit0", "bit1", "bit2", "bit3"]
+        wave = tone.read_wrdata(Path(folder) / "function.txt", columns)
+        result = evaluate(wave, float(found[0]))
+    except (tone.ToneError, OSError) as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+"""Post step of the states bench: Touchstone files and figures from the per-state sp runs."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from denvmod import measure
+
+PORT_VECTORS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+
+
+def read_sp(path):
+    """Frequencies and complex S11, S21, S12, S22 from an ngspice wrdata file of the sp analysis."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"unreadable sp data {path}: {error}") from error
+    expected = ["frequency"] + [name for vector in PORT_VECTORS for name in (vector, vector)]
+    if names != expected or data.shape[1] != len(expected) or data.shape[0] == 0:
+        raise measure.MeasurementError(f"{path}: columns {names}, expected {expected}")
+    columns = [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(4)]
+    return data[:, 0], columns
+
+
+def convert(folder):
+    for state in range(measure.STATES):
+        source = Path(folder) / f"sp_{state:02d}.txt"
+        frequencies, (s11, s21, s12, s22) = read_sp(source)
+        measure.write_touchstone(measure.state_path(folder, state), frequencies, s11, s21, s12, s22,
+                                 comment=f"state {state}, differential, written from the states bench")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        print("states: no run folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        convert(folder)
+        result = measure.figures(measure.load_states(folder))
+    except measure.MeasurementError as error:
+        print(f"states: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of denvmod was reviewed before design work began, by working concrete cases through it at the worst corner with real loads and parasitics. A second reading of the plan added case C1. Every case that held is listed here with its fix and with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bare RC-CR input is capacitive, so S11 stays between -6.6 and -9 dB for any resistor value at every corner and the input reflection row fails in every state.
+     - high
+     - A centre-tapped shunt inductor (Lin, Q = 12) across lo_p and lo_n ahead of the DC block resonates the input capacitance.
+     - input_reflection row at every corner (states bench)
+   * - R2
+     - The LO pins reach the circuit only through the DC block, so a floating differential port leaves them without a DC path and the operating point is singular.
+     - medium
+     - The centre tap of Lin ties lo_p and lo_n to vss inside the macro.
+     - states bench, which runs an operating point at every corner with a floating port
+   * - R3
+     - A follower beta helper stacks V_GS on V_BE and puts the iref pin at 1.2 to 1.46 V, above vdd at slow_cold, which an ideal bench source would hide.
+     - high
+     - The reference collector is sensed by an nmos common-source stage that drives a pmos onto the bias line, so the pin sits at one V_GS. Every bench feeds iref from a kit pmos mirror on vdd.
+     - iref_pin_v (states bench), bias_stability row at every corner
+   * - R4
+     - Unit cascodes sized for 3% matching put the transconductor collector pole at 5 to 9 GHz, so the gain row fails at slow_hot.
+     - high
+     - Unit cascodes at L = 0.13 um and about 1.3 um wide keep the collector pole at 40 GHz or more, and their loss is counted in the gain budget.
+     - gain row at every corner, mismatch_yield row
+   * - R5
+     - npn13G2 mismatch is about 10% in area per instance whatever its size, so a single-instance transconductor gives an I/Q gain sigma near 14%.
+     - medium
+     - Every transconductor is four separate instances, and every unit that the layout draws apart is a separate schematic instance.
+     - mismatch_yield row (40 samples at -40 C and 85 C)
+   * - R6
+     - Weak logic outputs into decoupled cascode gates switch with a time constant near 1.3 ns at slow_cold, so a moving group stays dark for most of a 2.5 ns slot and a jump by 180 degrees saturates the transconductors.
+     - high
+     - Local line drivers in the vga (R x C of 0.15 ns at most) and a make-before-break update in steer_ctrl.
+     - function_typical and function rows, recovery_ns (function bench)
+   * - R7
+     - At the least-gain corner the compression drive puts 20 mV on each vga base and runs the driver at 0.7 of its bias.
+     - medium
+     - Compression is budgeted at slow_hot with its own drive, with the driver at 3 mA a side.
+     - compression row at every corner
+   * - R8
+     - With tied inputs the polyphase residue is an I/Q skew of 2.8 deg, 1.7 deg RMS against state 0, and terms with the same state pattern add linearly.
+     - medium
+     - Stage 1 is driven on its 0 and 180 degree inputs with the other two at AC ground, and same-pattern terms are budgeted linearly.
+     - rms_phase_error row at every corner, stretch row
+   * - R9
+     - The first CI plan summed to about 268 CPU-min against 240 on 8 cores.
+     - medium
+     - Each states run is held to 0.5 CPU-min and the function run to 12 CPU-min a corner, started first.
+     - CI wall time recorded in the README
+   * - R10
+     - Once the vga is drawn, its separately drawn units mismatch independently, while copies made with m share one draw, so the schematic and the extracted views would disagree.
+     - low
+     - Schematic instances follow the layout's units one for one, and a schematic mismatch run stays as a make target.
+     - not built yet (pending with the drawn vga)
+   * - C1
+     - The mixer load is purely differential, so in common mode the driver collectors lose their load and the Ld tanks turn inductive at 24 GHz. Collector-base capacitance then gives the bases a negative conductance, and the driver can oscillate in common mode while every differential figure stays clean.
+     - high
+     - The two sum-tank inductors share a centre tap that is fed from vdd through a damping resistor.
+     - common_mode_stability row at every corner (states bench, ring-down after a common-mode kick)
