@@ -1,14 +1,17 @@
 PYTHON ?= python3
 STDCELL_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES = states compress power bias_loop function
+BENCHES = states compress power common_mode bias_loop function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build tables logic typical test pytest signoff cases clean
+.PHONY: all deps build tables logic typical test pytest signoff cases clean blocks
 
 all: build typical
 
-build: tables logic
+build: deps tables logic
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tables: build/tables/.done
 
@@ -33,7 +36,7 @@ typical: logic
 	  signoff sim signoff/denvmod.toml $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-test: pytest signoff
+test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -49,3 +52,25 @@ cases:
 
 clean:
 	rm -rf build
+
+# block benches used while sizing, at one corner: make blocks CORNER=slow_cold
+CORNER ?= typical
+BLOCK_BENCHES = ppf_block vga_block driver_block
+
+blocks:
+	mkdir -p build/blocks
+	@{ echo 'include = "signoff/denvmod.limits.toml"'; \
+	   echo '[library]'; \
+	   echo 'cells = ["ppf", "vga", "bias", "driver"]'; \
+	   echo 'schematic = "cells/{cell}.spice"'; \
+	   echo 'bench = "ppf_block"'; \
+	   echo 'reason = "block benches"'; \
+	   echo '[spice]'; \
+	   echo 'include = ["$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]'; \
+	   echo 'options = "reltol=1e-4 method=gear"'; \
+	   for bench in $(BLOCK_BENCHES); do \
+	     echo '[[bench]]'; echo "name = \"$$bench\""; echo "deck = \"benches/$$bench.sp\""; \
+	   done; } > build/blocks/blocks.toml
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * reset asserted through the operating point, released before the clock starts
 va_rst_n a_rst_n 0 pwl(0 0 0.2n 0 0.25n {vdd})
 
-* burst clock at 500 MHz, one pulse a load, 3 ns a state
+* burst clock, one 500 MHz pulse a load, 3 ns a state
 * load order 0 8 4 12 1 9 5 13 2 10 6 14 3 11 7 15
 va_clk a_clk 0 pwl(
 + 0 0  0.400n 0  0.450n {vdd}  1.400n {vdd}  1.450n 0  2.400n 0
@@ -62,10 +62,15 @@ vlo lo_p lo_n dc 0 sin(0 50.3m 24.125e9) portnum 1 z0 100
 vout out_p out_n dc 0 portnum 2 z0 100
 cmixer out_p out_n 60f
 
+* the run is held to 3 ps steps and a looser reltol than the other benches, to fit its
+* time budget. the state phases are judged to 11.25 deg against state 0, which the same
+* steps carry, so they need no finer steps.
+.option klu reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 52.4n
+tran 3p 52.8n
 let out_diff = v(out_p) - v(out_n)
 let clock = v(clk)
 let loading = v(load)
@@ -75,6 +80,7 @@ let bit2 = v(state2)
 let bit3 = v(state3)
 wrdata function.txt out_diff clock loading bit0 bit1 bit2 bit3
 let supply = v(vdd)
-echo "supply_v = $&supply[0]"
+let supply_start = supply[0]
+echo "supply_v = $&supply_start"
 .endc
 .end

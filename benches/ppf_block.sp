@@ -23,7 +23,7 @@ xppf lo_p lo_n vb i_p i_n q_p q_n 0 ppf
 
 * vga bias reference
 * rreplica is the dc feed seen by one unit emitter of the loads: 12 times the arm
-* (1 kohm rppd plus two rsil) and 48 times the shared 500 ohm rppd. The replica
+* (1 kohm rppd plus two rsil) and 48 times the shared 500 ohm rppd. the replica
 * then takes the same base drop, and every load device runs near 300 uA.
 iref vdd ref dc 100u
 xqref ref refb 0 0 npn13G2 Nx=1

@@ -6,9 +6,8 @@ vlo lo_p lo_n dc 0 ac 1 portnum 1 z0 100
 vout out_p out_n dc 0 ac 0 portnum 2 z0 100
 cmixer out_p out_n 60f
 
-* common-mode kick at the output, used by the transient only
-ikick_p vdd out_p pwl(0 0 20p 0 30p 1m 40p 0)
-ikick_n vdd out_n pwl(0 0 20p 0 30p 1m 40p 0)
+* newton from the initial guess never converges here, so go straight to gmin stepping
+.option noopiter
 
 .control
 set wr_singlescale
@@ -73,20 +72,7 @@ while $k < 16
   set k = "$&next"
 end
 
-* common-mode ring-down after a kick at the output, state 0
-foreach pin i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
-  let level = $vdd_level * const.on_{$pin}[0]
-  alter va_$pin $&level
-end
-tran 1p 1.5n
-let common = (v(out_p) + v(out_n)) / 2
-let deviation = abs(common - common[0])
-meas tran cm_early max deviation from=0.1n to=0.6n
-meas tran cm_late max deviation from=1.0n to=1.5n
-let cm_ratio = cm_late / cm_early
-
 echo "vce_min_v = $vce_min"
-echo "cm_decay_ratio = $&cm_ratio"
 echo "iref_pin_v = $iref_pin"
 .endc
 .end

@@ -1,5 +1,5 @@
 .subckt bias iref vb_vga vb_drv vdd vss
-* the loop is closed here; benches open it at sense and gate of bias_core
+* loop closed here, benches open it between sense and gate of bias_core
 xcore iref vb_vga vb_drv vdd vss loop loop bias_core
 .ends bias
 

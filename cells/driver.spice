@@ -8,9 +8,10 @@ xcouple_n base_n in_n cap_cmim w=26u l=26u
 xfeed_p vb base_p vss rppd w=1e-6 l=3.59e-6
 xfeed_n vb base_n vss rppd w=1e-6 l=3.59e-6
 
-* cross-coupled neutralisation, about the c_mu of each side
-* It cancels the differential collector-base feedback, which with both tanks at Q = 12
-* left mu near 0.05 and the gain peaking.
+* cross-coupled neutralisation
+* it cancels the differential collector-base feedback, which with both tanks at Q = 12
+* left the stability factor mu near 0.05 at typical. 45 fF (5.4 um square) is the least
+* value of a sweep in the whole circuit that kept mu above 1 from 10 to 50 GHz.
 xneut_p out_p base_n cap_cmim w=5.4u l=5.4u
 xneut_n out_n base_p cap_cmim w=5.4u l=5.4u
 

@@ -6,8 +6,8 @@ xcdc_p in0 lo_p cap_cmim w=25.8u l=25.8u
 xcdc_n in180 lo_n cap_cmim w=25.8u l=25.8u
 
 * bias feed
-* The 0 and 180 deg arms float behind the dc block, so each gets its own 1 kohm
-* feed and the shared 90/270 node gets two in parallel. Every vga base then sees
+* the 0 and 180 deg arms float behind the dc block, so each gets its own 1 kohm
+* feed and the shared 90/270 node gets two in parallel. every vga base then sees
 * the same dc drop, and the I and Q transconductors run at equal current.
 xrbias vb bias vss rppd w=1u l=1.68u
 xcbias bias vss cap_cmim w=25.8u l=25.8u
@@ -19,7 +19,7 @@ xrfeed270 bias quad vss rppd w=1u l=3.62u
 * 90/270 inputs at ac ground
 xcquad quad vss cap_cmim w=36.5u l=36.5u
 
-* The stage time constants sit 1.37 either side of 1.05 of 1/(2 pi 24.125 GHz),
+* the stage time constants sit 1.37 either side of 1.05 of 1/(2 pi 24.125 GHz),
 * the inverse of the centre of the corner spread (0.62 to 1.47, ppf_rc.csv), so the
 * opposite-sequence residue stays near -32 dB at every corner.
 

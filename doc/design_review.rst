@@ -66,4 +66,4 @@ The plan of denvmod was reviewed before design work began, by working concrete c
      - The mixer load is purely differential, so in common mode the driver collectors lose their load and the Ld tanks turn inductive at 24 GHz. Collector-base capacitance then gives the bases a negative conductance, and the driver can oscillate in common mode while every differential figure stays clean.
      - high
      - The two sum-tank inductors share a centre tap that is fed from vdd through a damping resistor.
-     - common_mode_stability row at every corner (states bench, ring-down after a common-mode kick)
+     - common_mode_stability row of the project configuration at every corner (common_mode bench, ring-down after a common-mode kick). With the damping resistor shorted the same bench read a ratio of 28.7 at typical, an oscillation.

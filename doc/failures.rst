@@ -38,3 +38,57 @@ Cause
    The mixer load is purely differential, so in common mode the Ld tanks are inductive, and the collector-base capacitance feeds a negative conductance back to the bases.
 Fix
    The two sum-tank inductors share a centre tap that is fed from vdd through 10 ohm, which damps the common mode to a Q of about 2 at every corner.
+
+Unit cascodes out of headroom
+-----------------------------
+Symptom
+   With unit cascodes 1.3 um wide the transconductor collector sat at 0.26 V at slow_cold, below the 0.3 V floor of the specification (vga block bench).
+Cause
+   At 71 uA/um the cascode needs a V_GS of 0.876 V at ss and -40 C (nmos_lv table).
+Fix
+   The units are 4 um wide (23 uA/um), which puts the collector at 0.41 V at slow_cold. The collector pole falls to about 12.5 GHz, so the vga gives about 10.6 dB at typical instead of 14 dB.
+
+Weight phases spread by the output loading
+------------------------------------------
+Symptom
+   Weight +5 lay 12.5 deg off weight +13 at typical (vga block bench).
+Cause
+   A conducting cascode loads its output with more gate-drain overlap than an off one, so the tanks retune with the number of units steered to them.
+Fix
+   Every unit carries an off replica on each output whose overlap switches with the unit's dump line, which holds every weight phase within 0.5 deg at typical.
+
+Gain peaking through the driver's collector-base capacitance
+------------------------------------------------------------
+Symptom
+   With both tanks at Q = 12 the states bench showed 17.6 dB of gain, 7.7 deg RMS phase error and a stability factor mu of 0.05 at typical.
+Cause
+   The collector-base capacitance of the driver closes a loop between the tuned driver output and the tuned sum node, so the gain peaks close to oscillation and every small shift of the tanks turns into phase error.
+Fix
+   Cross-coupled 45 fF cap_cmim capacitors from each collector to the opposite base cancel the differential feedback. With the tanks retuned (Ls 98 pH, Ld 145 pH) mu stays above 1 from 10 to 50 GHz and the phase error is 1.1 deg at typical.
+
+Operating points that need gmin stepping
+----------------------------------------
+Symptom
+   Every operating point of the states bench went through gmin stepping, and mismatch sample 33 at -40 C failed its operating point altogether (timestep too small in the vga npn13G2).
+Cause
+   Newton iteration from the initial guess does not converge on this circuit, and its failed iterations can leave the gmin stepping without a solution.
+Fix
+   The states bench sets noopiter and starts with gmin stepping. The failing sample then converged, and a mismatch run takes about 20 s instead of 2 minutes.
+
+Slow bias start-up
+------------------
+Symptom
+   In a power bench run with a supply ramp the bias line was still at 0.73 V, about 60 mV short of its value, 8 ns after the ramp.
+Cause
+   The line pmos mirrors the nmos sense branch, so its current while slewing is limited to twice the sense current, and it must charge the decoupling of the ppf and driver bias feeds.
+Fix
+   None in the circuit, because start-up time is not a figure of the specification. The power bench takes its operating point with reset asserted instead of simulating the ramp.
+
+Function bench slots too short
+------------------------------
+Symptom
+   With a load every 2 ns the function bench found 15 of 16 states in sector at typical, and state 1 was measured 5.8 deg and 1.3 dB off.
+Cause
+   The new lines reach the cascodes about 0.45 ns after the load edge, and the old lines drop 0.45 ns after the following falling edge, so the output settles about 1.6 ns after the load (recovery_ns), which left too little of a 2 ns slot for the measurement window.
+Fix
+   The bench uses the burst clock of the plan: one 500 MHz pulse a load and 3 ns a state.
