@@ -4,6 +4,7 @@
 + vdd vss
 
 * input shunt inductor, centre tap to vss
+* 0.75 nH differential gave the best worst-corner s11 of the ppf block bench, q = 12
 lin_p lo_p lin_p1 0.375n
 rin_p lin_p1 vss 4.74
 lin_n lo_n lin_n1 0.375n
@@ -15,6 +16,8 @@ xvga_i i_p i_n sum_p sum_n i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_d
 xvga_q q_p q_n sum_p sum_n q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd vss vga
 
 * sum tank, centre tap fed through a damping resistor
+* l tuned with the driver tank for the gain peak at 24.125 GHz in the whole circuit at typical, q = 12.
+* 10 ohm damps the common mode to a q near 2 (driver block bench) and drops about 30 mV of vga current.
 ls_p sum_p ls_p1 98p
 rs_p ls_p1 sum_ct 1.24
 ls_n sum_n ls_n1 98p
@@ -23,7 +26,7 @@ rs_ct sum_ct vdd 10
 
 xdrv sum_p sum_n out_p out_n vb_drv vss driver
 
-* driver tank
+* driver tank, q = 12
 ld_p out_p ld_p1 145p
 rd_p ld_p1 vdd 1.83
 ld_n out_n ld_n1 145p

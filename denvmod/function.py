@@ -1,13 +1,11 @@
 """Post step of the function bench: states in sector and recovery after each load."""
 
-import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from denvmod import tone
+from denvmod import post, tone
 
 FREQUENCY_HZ = 24.125e9
 STEP_DEG = 22.5
@@ -76,26 +74,11 @@ def evaluate(wave, supply):
             "states_in_sector": len(passed), "recovery_ns": recovery * 1e9}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        print("function: no run folder (SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        log = (Path(folder) / "run.log").read_text()
-        found = re.findall(r"^supply_v\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise tone.ToneError("run.log has no supply_v")
-        columns = ["time", "out_diff", "clock", "loading", "bit0", "bit1", "bit2", "bit3"]
-        wave = tone.read_wrdata(Path(folder) / "function.txt", columns)
-        result = evaluate(wave, float(found[0]))
-    except (tone.ToneError, OSError) as error:
-        print(f"function: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def figures(folder):
+    columns = ["time", "out_diff", "clock", "loading", "bit0", "bit1", "bit2", "bit3"]
+    wave = tone.read_wrdata(Path(folder) / "function.txt", columns)
+    return evaluate(wave, post.printed(folder, "supply_v"))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.main("function", figures, (tone.ToneError,)))

@@ -1,12 +1,11 @@
 """Post step of the states bench: Touchstone files and figures from the per-state sp runs."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from denvmod import measure
+from denvmod import measure, post
 
 PORT_VECTORS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
@@ -34,21 +33,10 @@ def convert(folder):
                                  comment=f"state {state}, differential, written from the states bench")
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        print("states: no run folder (SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        convert(folder)
-        result = measure.figures(measure.load_states(folder))
-    except measure.MeasurementError as error:
-        print(f"states: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def figures(folder):
+    convert(folder)
+    return measure.figures(measure.load_states(folder))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.main("states", figures, (measure.MeasurementError,)))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from denvmod import compress, function, tone
+from denvmod import compress, function, post, tone
 
 F = 24.125e9
 SUPPLY = 1.2
@@ -94,5 +94,5 @@ def test_gain_expansion_is_negative(tmp_path):
 def test_compress_needs_its_log_values(tmp_path):
     write_compress_run(tmp_path, 0.005, 0.5)
     (tmp_path / "run.log").write_text("lo_amplitude_v = 0.1\n")
-    with pytest.raises(tone.ToneError, match="small_amplitude_v"):
+    with pytest.raises(post.PostError, match="small_amplitude_v"):
         compress.gain_drop(tmp_path)

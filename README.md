@@ -26,7 +26,28 @@ The state table, the pin list and the figure definitions are those of the archit
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` of commit 31967ae on a clean clone (`.ci/run`, 32.5 minutes wall time on 8 cores, 222 CPU-minutes). Every figure is simulated on the schematic with estimated wire loads, at the corners of the architecture document: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). The worst value and the corner that gave it are listed, with the range over all corners that the row covers.
+
+| Row | Limit | Worst | Corner of the worst | Range | Status |
+|---|---|---|---|---|---|
+| function_typical (states in sector) | at least 16 | 16 | typical | 16 | met |
+| function (states in sector) | at least 16 | 16 | every corner | 16 to 16 | met |
+| rms_phase_error | at most 4 deg | 1.12 deg | typical | 0.84 to 1.12 deg | met |
+| rms_gain_error | at most 0.8 dB | 0.26 dB | fast_hot | 0.19 to 0.26 dB | met |
+| gain | at least 0 dB | -0.88 dB | slow_hot | -0.88 to 13.2 dB | not met (pending) |
+| input_reflection | at most -10 dB | -16.3 dB | fast_hot | -20.5 to -16.3 dB | met |
+| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 1 | typical, 1.14 V, -40 C and 85 C | 40 of 40 at each temperature | met |
+| compression (gain drop) | at most 1 dB | 0.02 dB | fast_cold | -0.16 to 0.02 dB | met |
+| supply_power | at most 29 mW | 13.9 mW | typical | 13.9 mW | met |
+| npn_headroom (least V_CE) | at least 0.3 V | 0.41 V | slow_cold | 0.41 V | met |
+| bias_stability (phase margin) | at least 45 deg | 77.8 deg | fast_hot | 77.8 to 114.8 deg | met |
+| model_agreement | at most 1.5 deg | | | | not built yet (pending) |
+| logic_bench, logic_reset | 0 | | | | not built yet (pending) |
+| flow setup, hold and route rows | slack at least 0, no violation | | | | not built yet (pending) |
+| rms_phase_error_stretch | at most 2.5 deg | 1.12 deg | typical | 1.12 deg | met (stretch, gates nothing) |
+| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0006 | slow_hot | 0.0002 to 0.0006 | met |
+
+The function bench found every state settled within 1.85 ns of its load edge (recovery_ns at slow_cold, 1.48 ns at fast_hot). The least stability factor mu over the band was 1.05 (fast_cold, states bench). A function run takes about 23 CPU-minutes a corner, against 12 in the time budget of the plan, because the gate-level logic holds 1670 transistors.
 
 ## Set-up
 
