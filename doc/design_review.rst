@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of denvmod was reviewed before design work began, by working concrete cases through it at the worst corner with real loads and parasitics. A second reading of the plan added case C1. Every case that held is listed here with its fix and with the test or run that now covers it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. Every case that held is listed here with its fix and with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1

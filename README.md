@@ -22,11 +22,11 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
 | denvmod | cells/denvmod.spice | the blocks, Lin, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
 
-The state table, the pin list and the figure definitions are those of the architecture document.
+The state table, the pin list and the figure definitions are those of the denvmod architecture (sections State table, Ports of the analog macro denvmod and Figures).
 
 ## Results
 
-The figures below come from the `signoff run` of commit 31967ae on a clean clone (`.ci/run`, 32.5 minutes wall time on 8 cores, 222 CPU-minutes). Every figure is simulated on the schematic with estimated wire loads, at the corners of the architecture document: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). The worst value and the corner that gave it are listed, with the range over all corners that the row covers.
+The figures below come from the `signoff run` of commit e45d9f8 on a clean clone (`.ci/run`, 29.6 minutes wall time on 8 cores, 206 CPU-minutes). The run of commit 31967ae before it, with the same circuits and benches, gave the same figures. Every figure is simulated on the schematic with estimated wire loads, at the corners of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). The worst value and the corner that gave it are listed, with the range over all corners that the row covers.
 
 | Row | Limit | Worst | Corner of the worst | Range | Status |
 |---|---|---|---|---|---|
