@@ -1,92 +1,35 @@
-bias loop stability and operating point
+denvmod bias_loop: phase margin of the bias loop on the real loads, state 0
+.include benches/harness.spice
 
-.param fc=24.125e9 quality=12
-.param lsum=130p lout=250p
+* lo and output ports, mixer capacitance
+vlo lo_p lo_n dc 0 portnum 1 z0 100
+vout out_p out_n dc 0 portnum 2 z0 100
+cmixer out_p out_n 60f
 
-vsupply vdd 0 {vdd}
-
-* reference current from a pmos mirror on vdd
-iset mirror 0 dc 100u
-xmirror_in mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u
-xmirror_out feed mirror vdd vdd sg13_lv_pmos w=10u l=1u
-vpin feed iref dc 0
-
-* bias network as placed, for the operating point
-xbias iref vb_vga vb_drv vdd 0 bias
-xload vb_vga vb_drv vdd 0 loads
-
-* a second copy with its loop opened at the line driver gate, on its own loads and mirror
-xmirror_copy feed_copy mirror vdd vdd sg13_lv_pmos w=10u l=1u
-xbias_open feed_copy vb_vga_copy vb_drv_copy vdd 0 sense gate bias_core
-xload_copy vb_vga_copy vb_drv_copy vdd 0 loads
+* a second copy of every block but bias, with the loop of its own bias opened at the line
+* driver gate; the steering pins and the supply are shared with the closed copy
+iref_copy mirror_copy 0 100u
+xmirror_copy_in mirror_copy mirror_copy vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xmirror_copy_out iref_copy mirror_copy vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xcore_copy lo_p_copy lo_n_copy out_p_copy out_n_copy vb_vga_copy vb_drv_copy
++ i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2
++ q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
++ vdd 0 denvmod_core
+xbias_open iref_copy vb_vga_copy vb_drv_copy vdd 0 sense gate bias_core
+rload_copy out_p_copy out_n_copy 100
 vinject gate sense dc 0 ac 0
 iinject 0 gate dc 0 ac 0
-
-.subckt loads vb_vga vb_drv vdd vss
-
-* vga transconductors behind the polyphase bias feed, collectors held where the cascodes put them
-xppf_feed vb_vga ppf_bias vss rppd w=1e-6 l=1.665e-6
-xppf_decouple ppf_bias vss cap_cmim w=26u l=26u
-xppf_arms ppf_bias vga_base vss rppd w=4e-6 l=4.13e-6
-vvga_collector vga_collector vss dc 0.5
-vvga_emitter vga_emitter vss dc 0
-xt01 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt02 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt03 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt04 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt05 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt06 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt07 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt08 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt09 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt10 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt11 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt12 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt13 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt14 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt15 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-xt16 vga_collector vga_base vga_emitter vss npn13G2 Nx=3
-
-* driver with its sum and output tanks
-xdriver sum_p sum_n out_p out_n vb_drv driver_emitter driver
-vdriver_emitter driver_emitter vss dc 0
-vdriver_collector vdd driver_supply dc 0
-lsum_p vdd sum_p_tap {lsum}
-rsum_p sum_p_tap sum_p {6.2832*fc*lsum/quality}
-lsum_n vdd sum_n_tap {lsum}
-rsum_n sum_n_tap sum_n {6.2832*fc*lsum/quality}
-csum_p sum_p vss 200f
-csum_n sum_n vss 200f
-lout_p driver_supply out_p_tap {lout}
-rout_p out_p_tap out_p {6.2832*fc*lout/quality}
-lout_n driver_supply out_n_tap {lout}
-rout_n out_n_tap out_n {6.2832*fc*lout/quality}
-rmixer out_p out_n 100
-cmixer out_p out_n 60f
-.ends loads
 
 .control
 op
 let iref_pin_v = v(iref)
-let iref_ua = 1e6*i(vpin)
-let vga_current_ma = -1e3*i(v.xload.vvga_collector)
-let driver_current_ma = 1e3*i(v.xload.vdriver_collector)
-let vga_density_ua = 1e3*vga_current_ma/48
-let driver_density_ua = 1e3*driver_current_ma/60
-let base_current_ua = 1e6*(i(v.xload.vvga_emitter) + i(v.xload.vvga_collector) + i(v.xload.vdriver_emitter) - i(v.xload.vdriver_collector))
-let line_v = v(xbias.xcore.line)
+let line_v = v(xdut.xbias.xcore.line)
 let line_open_v = v(xbias_open.line)
-let gate_v = v(gate)
+let supply_ma = -1e3*i(vdd)
 echo "iref_pin_v = $&iref_pin_v"
-echo "iref_ua = $&iref_ua"
-echo "vga_current_ma = $&vga_current_ma"
-echo "vga_density_ua = $&vga_density_ua"
-echo "driver_current_ma = $&driver_current_ma"
-echo "driver_density_ua = $&driver_density_ua"
-echo "base_current_ua = $&base_current_ua"
 echo "line_v = $&line_v"
 echo "line_open_v = $&line_open_v"
-echo "gate_v = $&gate_v"
+echo "supply_both_copies_ma = $&supply_ma"
 
 * middlebrook double injection at the line driver gate
 alter vinject ac = 1

@@ -11,7 +11,7 @@ ikick_p vdd out_p pwl(0 0 20p 0 30p 1m 40p 0)
 ikick_n vdd out_n pwl(0 0 20p 0 30p 1m 40p 0)
 
 .control
-* a 2 ps step resolves a 20 GHz ring without damping it numerically
+* at 2 ps steps the ring grows (ratio 28.7 at typical) when the damping resistor is shorted
 tran 2p 1.0n
 let common = (v(out_p) + v(out_n)) / 2
 let deviation = abs(common - common[0])

@@ -63,8 +63,7 @@ vout out_p out_n dc 0 portnum 2 z0 100
 cmixer out_p out_n 60f
 
 * the run is held to 3 ps steps and a looser reltol than the other benches, to fit its
-* time budget. the state phases are judged to 11.25 deg against state 0, which the same
-* steps carry, so they need no finer steps.
+* time budget. no run at finer steps has been compared with it.
 .option klu reltol=1e-3
 
 .control

@@ -2,9 +2,21 @@
 + i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2
 + q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
 + vdd vss
+xcore lo_p lo_n out_p out_n vb_vga vb_drv
++ i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2
++ q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
++ vdd vss denvmod_core
+xbias iref vb_vga vb_drv vdd vss bias
+.ends denvmod
+
+* everything but the bias network, so that a bench can open the bias loop on the real loads
+.subckt denvmod_core lo_p lo_n out_p out_n vb_vga vb_drv
++ i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2
++ q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
++ vdd vss
 
 * input shunt inductor, centre tap to vss
-* 0.75 nH differential gave the best worst-corner s11 of the ppf block bench, q = 12
+* 0.75 nH differential, the best worst-corner s11 of a 0.6 to 1.0 nH sweep of the ppf block bench, q = 12
 lin_p lo_p lin_p1 0.375n
 rin_p lin_p1 vss 4.74
 lin_n lo_n lin_n1 0.375n
@@ -16,8 +28,9 @@ xvga_i i_p i_n sum_p sum_n i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_d
 xvga_q q_p q_n sum_p sum_n q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd vss vga
 
 * sum tank, centre tap fed through a damping resistor
-* l tuned with the driver tank for the gain peak at 24.125 GHz in the whole circuit at typical, q = 12.
-* 10 ohm damps the common mode to a q near 2 (driver block bench) and drops about 30 mV of vga current.
+* l from a sweep of the whole circuit at typical with the neutralised driver (ls 94 to 106 pH,
+* ld 125 to 155 pH), q = 12. 10 ohm damps the common mode (driver block bench) and drops 24 mV
+* of vga current in state 0.
 ls_p sum_p ls_p1 98p
 rs_p ls_p1 sum_ct 1.24
 ls_n sum_n ls_n1 98p
@@ -32,11 +45,9 @@ rd_p ld_p1 vdd 1.83
 ld_n out_n ld_n1 145p
 rd_n ld_n1 vdd 1.83
 
-xbias iref vb_vga vb_drv vdd vss bias
-
 * wire loads
 cw_sum_p sum_p vss 10f
 cw_sum_n sum_n vss 10f
 cw_out_p out_p vss 10f
 cw_out_n out_n vss 10f
-.ends denvmod
+.ends denvmod_core

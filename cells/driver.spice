@@ -10,8 +10,9 @@ xfeed_n vb base_n vss rppd w=1e-6 l=3.59e-6
 
 * cross-coupled neutralisation
 * it cancels the differential collector-base feedback, which with both tanks at Q = 12
-* left the stability factor mu near 0.05 at typical. 45 fF (5.4 um square) is the least
-* value of a sweep in the whole circuit that kept mu above 1 from 10 to 50 GHz.
+* left the stability factor mu near 0.05 at typical. 45 fF (5.4 um square) from a sweep of
+* the whole circuit at typical with ideal capacitors: 35 fF left mu under 1 between 10 and
+* 50 GHz, 45 fF held it at 1.05.
 xneut_p out_p base_n cap_cmim w=5.4u l=5.4u
 xneut_n out_n base_p cap_cmim w=5.4u l=5.4u
 

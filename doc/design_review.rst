@@ -30,7 +30,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - R4
      - Unit cascodes sized for 3% matching put the transconductor collector pole at 5 to 9 GHz, so the gain row fails at slow_hot.
      - high
-     - Unit cascodes at L = 0.13 um and about 1.3 um wide keep the collector pole at 40 GHz or more, and their loss is counted in the gain budget.
+     - Unit cascodes at L = 0.13 um, and their loss counted in the gain budget. The planned 1.3 um width put the collector at 0.26 V at slow_cold, so the built units are 4 um wide and the collector pole is near 12.5 GHz, not 40 GHz. The gain row at slow_hot is open.
      - gain row at every corner, mismatch_yield row
    * - R5
      - npn13G2 mismatch is about 10% in area per instance whatever its size, so a single-instance transconductor gives an I/Q gain sigma near 14%.

@@ -64,7 +64,7 @@ Symptom
 Cause
    The collector-base capacitance of the driver closes a loop between the tuned driver output and the tuned sum node, so the gain peaks close to oscillation and every small shift of the tanks turns into phase error.
 Fix
-   Cross-coupled 45 fF cap_cmim capacitors from each collector to the opposite base cancel the differential feedback. With the tanks retuned (Ls 98 pH, Ld 145 pH) mu stays above 1 from 10 to 50 GHz and the phase error is 1.1 deg at typical.
+   Cross-coupled 45 fF cap_cmim capacitors from each collector to the opposite base cancel the differential feedback. With the tanks retuned (Ls 98 pH, Ld 145 pH) the phase error is 1.1 deg at typical. Over 10 to 50 GHz the least mu is 1.05 at typical, slow_cold, slow_hot and fast_hot, and 0.99 at fast_cold, so the stage is not unconditionally stable at fast_cold (sp sweep of the whole circuit in state 0, not a bench of the project).
 
 Operating points that need gmin stepping
 ----------------------------------------
@@ -73,14 +73,14 @@ Symptom
 Cause
    Newton iteration from the initial guess does not converge on this circuit, and its failed iterations can leave the gmin stepping without a solution.
 Fix
-   The states bench sets noopiter and starts with gmin stepping. The failing sample then converged, and a mismatch run takes about 20 s instead of 2 minutes.
+   The states bench sets noopiter and starts with gmin stepping. The failing sample then converged, in 21 s alone on one core against about 2 minutes a sample before.
 
 Slow bias start-up
 ------------------
 Symptom
    In a power bench run with a supply ramp the bias line was still at 0.73 V, about 60 mV short of its value, 8 ns after the ramp.
 Cause
-   The line pmos mirrors the nmos sense branch, so its current while slewing is limited to twice the sense current, and it must charge the decoupling of the ppf and driver bias feeds.
+   Read from the netlist, not simulated apart: the line pmos mirrors the nmos sense branch, so its current while slewing is limited to twice the sense current, and it must charge the decoupling of the ppf and driver bias feeds.
 Fix
    None in the circuit, because start-up time is not a figure of the specification. The power bench takes its operating point with reset asserted instead of simulating the ramp.
 

@@ -19,7 +19,7 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
 | vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or vdd, local line drivers |
 | bias | cells/bias.spice | npn13G2 reference at iref, nmos sense and pmos line driver holding its collector at one V_GS |
 | driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair with cross-coupled neutralisation |
-| denvmod | cells/denvmod.spice | the blocks, Lin, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
+| denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
 
 The state table, the pin list and the figure definitions are those of the denvmod architecture (sections State table, Ports of the analog macro denvmod and Figures).
