@@ -26,7 +26,7 @@ The state table, the pin list and the figure definitions are those of the denvmo
 
 ## Results
 
-The figures below come from the `signoff run` of commit e45d9f8 on a clean clone (`.ci/run`, 29.6 minutes wall time on 8 cores, 206 CPU-minutes). The run of commit 31967ae before it, with the same circuits and benches, gave the same figures. Every figure is simulated on the schematic with estimated wire loads, at the corners of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). The worst value and the corner that gave it are listed, with the range over all corners that the row covers.
+The figures below come from the `signoff run` of commit 20e57fe on a clean clone (`.ci/run`, 28.8 minutes wall time on 8 cores, 200 CPU-minutes). Every figure is simulated on the schematic with estimated wire loads, at the corners of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). The worst value and the corner that gave it are listed, with the range over all corners that the row covers.
 
 | Row | Limit | Worst | Corner of the worst | Range | Status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from the `signoff run` of commit e45d9f8 on a clean clone
 | compression (gain drop) | at most 1 dB | 0.02 dB | fast_cold | -0.16 to 0.02 dB | met |
 | supply_power | at most 29 mW | 13.9 mW | typical | 13.9 mW | met |
 | npn_headroom (least V_CE) | at least 0.3 V | 0.41 V | slow_cold | 0.41 V | met |
-| bias_stability (phase margin) | at least 45 deg | 77.8 deg | fast_hot | 77.8 to 114.8 deg | met |
+| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 74.9 deg | fast_hot | 74.9 to 124.3 deg | met |
 | model_agreement | at most 1.5 deg | | | | not built yet (pending) |
 | logic_bench, logic_reset | 0 | | | | not built yet (pending) |
 | flow setup, hold and route rows | slack at least 0, no violation | | | | not built yet (pending) |
@@ -71,6 +71,6 @@ signoff is a tool that the project needs. It judges the benches against the spec
 | rtl | steer_ctrl and its Yosys script |
 | denvmod | measurement code that the benches call after each run, and the netlist converter of the logic |
 | tables | scripts that build the sizing tables in build/tables from the kit's models |
-| tests | pytest cases of the measurement code, with synthetic inputs in tests/cases |
+| tests | pytest cases of the measurement code and the netlist converter, with synthetic inputs in tests/cases |
 | doc | design review and design failures |
 | signoff | the configuration, its locked limits and the pending list |
