@@ -1,17 +1,22 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 STDCELL_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BENCHES = states compress power common_mode bias_loop function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps build tables logic typical test pytest signoff cases clean blocks
+.PHONY: all deps build tables logic wired typical test pytest signoff cases clean blocks
 
 all: build typical
 
-build: deps tables logic
+build: deps tables logic wired
 
-deps:
+deps: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 tables: build/tables/.done
 
@@ -31,7 +36,13 @@ build/logic/steer_ctrl.spice: rtl/steer_ctrl.sv rtl/synth.ys denvmod/netlist.py
 	yosys -q -s rtl/synth.ys -l build/logic/synth.log
 	$(PYTHON) -m denvmod.netlist build/logic/steer_ctrl.json $(STDCELL_DIR)/spice/sg13g2_stdcell.spice steer_ctrl $@
 
-typical: logic
+# the vga schematic with its estimated wire loads, for runs on the schematic
+wired: build/wired/vga.spice
+
+build/wired/vga.spice: cells/vga.spice cells/vga_wire_loads.spice denvmod/wired.py $(VENV)/.done
+	$(PYTHON) -m denvmod.wired vga cells/vga.spice cells/vga_wire_loads.spice $@
+
+typical: logic wired
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/denvmod.toml $$bench --corner typical --samples 0 || exit 1; \
 	done
@@ -41,7 +52,7 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic wired
 	@cat signoff/pending
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
@@ -57,20 +68,7 @@ clean:
 CORNER ?= typical
 BLOCK_BENCHES = ppf_block vga_block driver_block
 
-blocks:
-	mkdir -p build/blocks
-	@{ echo 'include = "signoff/denvmod.limits.toml"'; \
-	   echo '[library]'; \
-	   echo 'cells = ["ppf", "vga", "bias", "driver"]'; \
-	   echo 'schematic = "cells/{cell}.spice"'; \
-	   echo 'bench = "ppf_block"'; \
-	   echo 'reason = "block benches"'; \
-	   echo '[spice]'; \
-	   echo 'include = ["$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]'; \
-	   echo 'options = "reltol=1e-4 method=gear"'; \
-	   for bench in $(BLOCK_BENCHES); do \
-	     echo '[[bench]]'; echo "name = \"$$bench\""; echo "deck = \"benches/$$bench.sp\""; \
-	   done; } > build/blocks/blocks.toml
+blocks: wired
 	@for bench in $(BLOCK_BENCHES); do \
-	  signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
