@@ -49,7 +49,7 @@ while $k < 16
   op
   * every npn13G2 has its emitter on vss
   let vce = v(iref)
-  foreach node xdut.xcore.xvga_i.col_a xdut.xcore.xvga_i.col_b xdut.xcore.xvga_q.col_a xdut.xcore.xvga_q.col_b out_p out_n
+  foreach node xdut.xcore.col_ia xdut.xcore.col_ib xdut.xcore.col_qa xdut.xcore.col_qb out_p out_n
     if v($node) < vce
       let vce = v($node)
     end

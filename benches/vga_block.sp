@@ -6,6 +6,8 @@ vga block: signed weight gain and phase at 24.125 GHz, headroom, steering edge
 .param ltank = 146.5p
 .param rtank = {6.2831853*ftest*ltank/12}
 .param rsource = 75
+.param lcol = 550p
+.param rcol = {6.2831853*ftest*lcol/12}
 
 vsupply vdd 0 {vdd}
 
@@ -22,16 +24,22 @@ rlo_n lo_n in_n {rsource}
 
 * vga under test
 vcore vdd vdd_core 0
-x1 in_p in_n sum_p sum_n s_pos0 s_pos1 s_pos2 s_neg0 s_neg1 s_neg2 s_dump0 s_dump1 s_dump2 vdd_core 0 vga
+x1 in_p in_n sum_p sum_n col1_a col1_b s_pos0 s_pos1 s_pos2 s_neg0 s_neg1 s_neg2 s_dump0 s_dump1 s_dump2 vdd_core 0 vga
 
 * second vga sharing the tanks, dumping
 rquiet_p bias quiet_p {rsource}
 rquiet_n bias quiet_n {rsource}
-x2 quiet_p quiet_n sum_p sum_n q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd 0 vga
+x2 quiet_p quiet_n sum_p sum_n col2_a col2_b q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd 0 vga
+
+* collector resonators
+lcol1 col1_a col1_m {lcol}
+rcol1 col1_m col1_b {rcol}
+lcol2 col2_a col2_m {lcol}
+rcol2 col2_m col2_b {rcol}
 
 * collector probe, ac only during its own run
-iprobe_a 0 x1.col_a dc 0 ac 0
-iprobe_b 0 x1.col_b dc 0 ac 0 180
+iprobe_a 0 col1_a dc 0 ac 0
+iprobe_b 0 col1_b dc 0 ac 0 180
 
 * tanks and driver input
 vtank vdd vdd_tank 0
@@ -116,15 +124,15 @@ while k < 9
   alter vdump2 dc = $&level
 
   op
-  let vce = v(x1.col_a)
-  if v(x1.col_b) < vce
-    let vce = v(x1.col_b)
+  let vce = v(col1_a)
+  if v(col1_b) < vce
+    let vce = v(col1_b)
   end
-  if v(x2.col_a) < vce
-    let vce = v(x2.col_a)
+  if v(col2_a) < vce
+    let vce = v(col2_a)
   end
-  if v(x2.col_b) < vce
-    let vce = v(x2.col_b)
+  if v(col2_b) < vce
+    let vce = v(col2_b)
   end
   set analysis = $curplot
   setplot $keep
@@ -187,15 +195,16 @@ echo "phase_dev_max_deg = $&worst_dev"
 echo "linearity_err_pct = $&worst_lin"
 echo "vce_min_v = $&vce_least"
 
-* collector pole from the cascode array admittance, lo off
+* collector node impedance with its resonator, lo off
 alter vlo_p acmag = 0
 alter vlo_n acmag = 0
 alter @iprobe_a[acmag] = 1
 alter @iprobe_b[acmag] = 1
 ac lin 1 24.125e9 24.125e9
-let admittance = 1 / v(x1.col_a)
-let pole = 24.125 * real(admittance) / imag(admittance)
-echo "collector_pole_ghz = $&pole"
+let impedance = abs(v(col1_a) - v(col1_b)) / 2
+let angle = cph(v(col1_a) - v(col1_b)) * 180 / pi
+echo "collector_z_ohm = $&impedance"
+echo "collector_phase_deg = $&angle"
 setplot $keep
 alter @iprobe_a[acmag] = 0
 alter @iprobe_b[acmag] = 0

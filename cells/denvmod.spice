@@ -24,8 +24,20 @@ rin_n lin_n1 vss 4.74
 
 xppf lo_p lo_n vb_vga i_p i_n q_p q_n vss ppf
 
-xvga_i i_p i_n sum_p sum_n i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 vdd vss vga
-xvga_q q_p q_n sum_p sum_n q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd vss vga
+xvga_i i_p i_n sum_p sum_n col_ia col_ib i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 vdd vss vga
+xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd vss vga
+
+* collector resonators, q = 12
+* the cascode sources load each collector with about 145 fF, a pole near 12.5 GHz that cost
+* 6.7 dB at 24 GHz. col_a and col_b swing in antiphase at the same dc level, so a coil
+* between them carries no bias current. 550 pH: the least weight phase spread of vga_block
+* at slow_hot in a 400 to 700 pH sweep.
+lcol_ia col_ia lcol_i1 275p
+rcol_i lcol_i1 lcol_i2 6.95
+lcol_ib lcol_i2 col_ib 275p
+lcol_qa col_qa lcol_q1 275p
+rcol_q lcol_q1 lcol_q2 6.95
+lcol_qb lcol_q2 col_qb 275p
 
 * sum tank, centre tap fed through a damping resistor
 * l from a sweep of the whole circuit at typical with the neutralised driver (ls 94 to 106 pH,

@@ -9,12 +9,12 @@ xfeed_p vb base_p vss rppd w=1e-6 l=3.59e-6
 xfeed_n vb base_n vss rppd w=1e-6 l=3.59e-6
 
 * cross-coupled neutralisation
-* it cancels the differential collector-base feedback, which with both tanks at Q = 12
-* left the stability factor mu near 0.05 at typical. 45 fF (5.4 um square) from a sweep of
-* the whole circuit at typical with ideal capacitors: 35 fF left mu under 1 between 10 and
-* 50 GHz, 45 fF held it at 1.05.
-xneut_p out_p base_n cap_cmim w=5.4u l=5.4u
-xneut_n out_n base_p cap_cmim w=5.4u l=5.4u
+* it cancels the differential collector-base feedback, which with both tanks at q = 12 left mu
+* near 0.05 at typical. 50 fF (5.69 um square): with the collector resonators of the vga, 45 fF
+* gave mu 0.96 at 23.5 GHz at fast_cold and 40 fF 0.69, while 50 fF held mu above 1.02 from
+* 0.25 to 60 GHz at every corner in state 0 (whole-circuit sp sweep).
+xneut_p out_p base_n cap_cmim w=5.69u l=5.69u
+xneut_n out_n base_p cap_cmim w=5.69u l=5.69u
 
 * 3 mA a side at 100 uA an emitter (npn13g2.csv, nx 10)
 xq_p1 out_p base_p vss vss npn13G2 Nx=10

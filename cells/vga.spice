@@ -1,4 +1,4 @@
-.subckt vga in_p in_n out_p out_n pos0 pos1 pos2 neg0 neg1 neg2 dump0 dump1 dump2 vdd vss
+.subckt vga in_p in_n out_p out_n col_a col_b pos0 pos1 pos2 neg0 neg1 neg2 dump0 dump1 dump2 vdd vss
 
 * transconductor a
 * nx=3 at the mirror density of 100 uA an emitter, 300 uA each
