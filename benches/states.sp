@@ -47,7 +47,8 @@ while $k < 16
   end
 
   op
-  * every npn13G2 has its emitter on vss
+  * every conducting npn13G2 has its emitter on vss, and the driver's neutralising copies sit
+  * with emitter and base at vss through rppd, collector on out_p or out_n
   let vce = v(iref)
   foreach node xdut.xcore.col_ia xdut.xcore.col_ib xdut.xcore.col_qa xdut.xcore.col_qb out_p out_n
     if v($node) < vce

@@ -10,11 +10,24 @@ xfeed_n vb base_n vss rppd w=1e-6 l=3.59e-6
 
 * cross-coupled neutralisation
 * it cancels the differential collector-base feedback, which with both tanks at q = 12 left mu
-* near 0.05 at typical. 50 fF (5.69 um square): with the collector resonators of the vga, 45 fF
-* gave mu 0.96 at 23.5 GHz at fast_cold and 40 fF 0.69, while 50 fF held mu above 1.02 from
-* 0.25 to 60 GHz at every corner in state 0 (whole-circuit sp sweep).
-xneut_p out_p base_n cap_cmim w=5.69u l=5.69u
-xneut_n out_n base_p cap_cmim w=5.69u l=5.69u
+* near 0.05 at typical. the collector-base junctions of npn13G2 copies, base and emitter tied,
+* follow the hbt corner and the temperature, where a cmim did not: 50 fF held mu above 1.02 at
+* the five corners but gave 0.72 at ff, -40 C with cap wcs. their bases are ac-coupled and held
+* at vss, so they stay off with v_ce near vdd. the junction then sits at about vdd reverse, so it
+* takes nx 11 against the pair's 10: mu above 1.02 from 0.25 to 60 GHz in state 0 at the five
+* corners and at ff/ss with the opposite cap corner, where nx 12 gave 1.01 and nx 13 0.82.
+xneut_p1 out_p nd_n nd_n vss npn13G2 Nx=11
+xneut_p2 out_p nd_n nd_n vss npn13G2 Nx=11
+xneut_p3 out_p nd_n nd_n vss npn13G2 Nx=11
+xneut_n1 out_n nd_p nd_p vss npn13G2 Nx=11
+xneut_n2 out_n nd_p nd_p vss npn13G2 Nx=11
+xneut_n3 out_n nd_p nd_p vss npn13G2 Nx=11
+
+* 0.5 pF, ten times the junction, so the cmim tolerance moves the neutralisation by under 1%
+xcnd_n nd_n base_n cap_cmim w=18u l=18u
+xcnd_p nd_p base_p cap_cmim w=18u l=18u
+xrnd_n nd_n vss vss rppd w=1e-6 l=17.9e-6
+xrnd_p nd_p vss vss rppd w=1e-6 l=17.9e-6
 
 * 3 mA a side at 100 uA an emitter (npn13g2.csv, nx 10)
 xq_p1 out_p base_p vss vss npn13G2 Nx=10
@@ -27,8 +40,11 @@ xq_n3 out_n base_n vss vss npn13G2 Nx=10
 * wire loads
 cw_in_p in_p vss 8f
 cw_in_n in_n vss 8f
-cw_base_p base_p vss 5f
-cw_base_n base_n vss 5f
+* base wiring and the bottom plates of the neutralisation couplers (7.1 aF/um2 plus fringe)
+cw_base_p base_p vss 8f
+cw_base_n base_n vss 8f
+cw_nd_p nd_p vss 3f
+cw_nd_n nd_n vss 3f
 cw_out_p out_p vss 10f
 cw_out_n out_n vss 10f
 .ends driver
