@@ -5,11 +5,11 @@ BENCHES = states compress power common_mode bias_loop function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps build tables logic wired typical test pytest signoff cases clean blocks
+.PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks mismatch_schematic
 
 all: build typical
 
-build: deps tables logic wired
+build: deps tables logic wired layout
 
 deps: $(VENV)/.done
 
@@ -42,6 +42,21 @@ wired: build/wired/vga.spice
 build/wired/vga.spice: cells/vga.spice cells/vga_wire_loads.spice denvmod/wired.py $(VENV)/.done
 	$(PYTHON) -m denvmod.wired vga cells/vga.spice cells/vga_wire_loads.spice $@
 
+# the drawn vga, from the kit's PCells placed and wired by layout/vga.py
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_SOURCES = layout/vga.py layout/devices.py layout/netlist.py layout/pcells.py cells/vga.spice
+
+layout: build/gds/vga.gds
+
+build/gds/vga.gds: $(LAYOUT_SOURCES) $(VENV)/.done
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/pcells.py cells/vga.spice build/pcells
+	$(PYTHON) layout/vga.py cells/vga.spice build/pcells $@
+
+picture: doc/vga_layout.png
+
+doc/vga_layout.png: build/gds/vga.gds layout/picture.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/picture.py build/gds/vga.gds $@
+
 typical: logic wired
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/denvmod.toml $$bench --corner typical --samples 0 || exit 1; \
@@ -52,7 +67,7 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic wired
+signoff: logic wired layout
 	@cat signoff/pending
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
@@ -72,3 +87,7 @@ blocks: wired
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
+
+# mismatch row on the schematic with estimated wire loads, 80 states runs
+mismatch_schematic: logic wired
+	signoff sim benches/schematic.toml states --corner typical --out build/mismatch_schematic

@@ -29,9 +29,9 @@ xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_ne
 
 * collector resonators, q = 12
 * the cascode sources load each collector with about 145 fF, a pole near 12.5 GHz that cost
-* 6.7 dB at 24 GHz. col_a and col_b swing in antiphase at the same dc level, so a coil
-* between them carries no bias current. 550 pH: the least weight phase spread of vga_block
-* at slow_hot in a 400 to 700 pH sweep.
+* 6.7 dB at 24 GHz. col_a and col_b swing in antiphase at one dc level, so a coil between them
+* carries only the difference of the a and b currents (0.11 mA at most in 10 mismatch samples).
+* 550 pH: the least weight phase spread of vga_block at slow_hot in a 400 to 700 pH sweep.
 lcol_ia col_ia lcol_i1 275p
 rcol_i lcol_i1 lcol_i2 6.95
 lcol_ib lcol_i2 col_ib 275p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. Every case that held is listed here with its fix and with the test or run that now covers it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. Every case that held is listed here with its fix and with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,39 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - high
      - The two sum-tank inductors share a centre tap that is fed from vdd through a damping resistor.
      - common_mode_stability row of the project configuration at every corner (common_mode bench, ring-down after a common-mode kick). With the damping resistor shorted the same bench read a ratio of 28.7 at typical, an oscillation.
+   * - D1
+     - The least gain over the states was -0.88 dB at slow_hot and 13.2 dB at fast_cold. The 4 um cascodes put the collector pole near 12.5 GHz, two gm stages at a constant current lose about 3.7 dB from -40 C to 85 C, and the ppf loses 9.3 dB into the transconductors.
+     - high
+     - A 550 pH coil with Q = 12 joins col_a and col_b of each vga, outside the drawn core, and resonates the collector capacitance. The schematic gives 3.9 dB at slow_hot and 16.3 dB at fast_cold (commit 3e2f7a3).
+     - gain row at every corner on the extracted vga
+   * - D2
+     - The least stability factor mu over 10 to 50 GHz was 0.99 at fast_cold, because the cmim neutralisation of the driver cancels its collector-base capacitance only within a few per cent.
+     - medium
+     - The driver is neutralised by npn13G2 collector-base junctions that follow the hbt corner (case E1).
+     - stability row of the project configuration (stability bench, 1 to 60 GHz, every state, every corner)
+   * - D5
+     - `make` stopped at pip with "externally-managed-environment" on a Debian system Python.
+     - medium
+     - The Python packages are installed into a virtual environment under build/venv with pinned versions, and .ci/run installs python3-venv where it is missing.
+     - .ci/run on a clean clone
+   * - E1
+     - With 50 fF cmim neutralisation, ff at -40 C with the cap corner at wcs and the hbt at bcs gave mu = 0.73 at 26.3 GHz (|S22| of 1.38), because the cmim and the hbt do not share a corner and the driver tolerates only about 4% of residue.
+     - high
+     - Neutralisation by the collector-base junction of three npn13G2 copies a side (nx 11), AC-coupled to the opposite base and held off at vss.
+     - stability row at the five corners; a recorded state-0 sweep at the four crossed corners (ff and ss, each with the opposite cap corner) gave mu of at least 1.02 from 0.25 to 60 GHz
+   * - E2
+     - The collector resonators double the sensitivity of the RMS phase error to an I/Q asymmetry at the collectors. 10 fF more on the Q collectors gave 2.9 deg at fast_cold (1.8 deg without the coils), and a Q coil 5% larger than the I coil gave 2.3 deg.
+     - medium
+     - The I and Q vga use one drawn cell, so their collector routes inside the cell are equal. The four coils and their leads outside the core must be drawn as mirror images; a 5% coil asymmetry takes about 1.4 deg of the 4 deg row.
+     - recorded review runs (states bench at fast_cold with the Q collectors loaded or the Q coil enlarged); not a bench of the project
+   * - E3
+     - The routed collector ports detune the resonators. The first drawn vga put about 60 fF of wiring on each collector, which alone cost 3.6 dB at slow_hot.
+     - medium
+     - The collector routes are kept short and shielded, and the coils are retuned on the extracted vga.
+     - gain row on the extracted vga
+   * - E4
+     - The coil is said to carry no bias current, but it carries the difference of the a and b collector currents, up to 0.11 mA in 10 mismatch samples at typical and 1.14 V.
+     - low
+     - The comment was corrected. The coil must carry 0.15 mA of DC.
+     - mismatch_yield row
+

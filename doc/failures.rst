@@ -92,3 +92,39 @@ Cause
    The new lines reach the cascodes about 0.45 ns after the load edge, and the old lines drop 0.45 ns after the following falling edge, so the output settles about 1.6 ns after the load (recovery_ns), which left too little of a 2 ns slot for the measurement window.
 Fix
    The bench uses the burst clock of the plan: one 500 MHz pulse a load and 3 ns a state.
+
+Gain below 0 dB at slow_hot
+---------------------------
+Symptom
+   The least gain over the states was -0.88 dB at slow_hot, against 5.8 dB at typical (states bench, schematic). The vga gave 10.6 dB at typical and 7.0 dB at slow_hot (vga_block).
+Cause
+   The sources of the 39 cascodes of each transconductor load its collector with about 145 fF, and with the cascode transconductance that is a pole near 12.5 GHz, which passes only 0.46 of the current at 24 GHz. The thermal voltage takes another 1.5 dB a gm stage at 85 C.
+Fix
+   A 550 pH coil with Q = 12 joins col_a and col_b of each vga, outside the drawn core. Both collectors sit at one DC level and swing in antiphase, so the coil carries only the difference of the two collector currents and resonates the collector capacitance. The vga gain rose to 17.4 dB at typical and 14.3 dB at slow_hot, and the least chain gain to 4.3 dB at slow_hot.
+
+Stability factor below 1 with the collector resonators
+------------------------------------------------------
+Symptom
+   With the collector resonators the whole circuit in state 0 showed mu = 0.96 at 23.5 GHz at fast_cold, with |S22| of 1.04 (sp sweep from 0.25 to 60 GHz).
+Cause
+   The resonators raise the output impedance of the cascodes, so the sum node is less damped, and the residue of the 45 fF neutralisation against the collector-base capacitance of the driver gave the output a negative resistance just below the band at the corner of the highest gm.
+Fix
+   The neutralisation capacitors were raised to 50 fF. Over the sweep mu was then at least 1.02 at every corner, least at 60 GHz where the output network is nearly lossless. 40 fF gave 0.69 and 55 fF 1.01 at fast_cold.
+
+Neutralisation outside its window at crossed corners
+----------------------------------------------------
+Symptom
+   With 50 fF cmim neutralisation, ff at -40 C with the hbt at bcs and the cap at wcs gave mu = 0.73 at 26.3 GHz and |S22| of 1.38, and ss at -40 C with the cap at bcs gave 0.86 with 46 fF. No cmim value held mu above 1 at both crossed corners.
+Cause
+   The driver tolerates only about 4% of residue between the neutralisation and its collector-base capacitance, because its gm and the sum tank make the feedback loop strong, while a cmim moves 10% with the cap corner independently of the hbt corner.
+Fix
+   The neutralisation is the collector-base junction of three npn13G2 copies a side (nx 11), AC-coupled to the opposite base through 0.5 pF and held off at vss. It follows the hbt corner, and mu stays above 1.02 from 0.25 to 60 GHz at the five corners and at the four crossed corners, and above 1.17 between 15 and 35 GHz.
+
+Set-up stopped at pip on a system Python
+----------------------------------------
+Symptom
+   `make` stopped at pip with "externally-managed-environment" when a Debian system python3 came first on the path.
+Cause
+   The packages were installed into whatever python3 was found, and Debian protects its own.
+Fix
+   The packages go into a virtual environment under build/venv with the versions pinned in requirements.txt, and .ci/run installs python3-venv where it is missing.

@@ -71,6 +71,7 @@ signoff is a tool that the project needs. It judges the benches against the spec
 | rtl | steer_ctrl and its Yosys script |
 | denvmod | measurement code that the benches call after each run, and the netlist converter of the logic |
 | tables | scripts that build the sizing tables in build/tables from the kit's models |
+| layout | the gdstk script that draws the vga from the kit's PCells, the PCell writer and the picture generator |
 | tests | pytest cases of the measurement code and the netlist converter, with synthetic inputs in tests/cases |
 | doc | design review and design failures |
 | signoff | the configuration, its locked limits and the pending list |
