@@ -10,25 +10,30 @@ The picture is written by layout/picture.py (KLayout LayoutView with the kit's l
 Floorplan
 ---------
 
-The cell is 163.3 um wide and 30.9 um high. From the bottom up it holds:
+The cell is 162.5 um wide and 27.7 um high. From the bottom up it holds:
 
 - a substrate tap strip along the whole width, which carries vss, with the input lines in_p and in_n on Metal3 above it,
 - the transconductor row of eight npn13G2 in the order a b b a b a a b, so both transconductors share one centroid,
-- a second substrate tap strip, then the trunks col_a, vdd and col_b on Metal3, 1.2 um apart, with vdd between the collectors so that they couple to an AC ground rather than to each other,
-- the cascode array,
-- the output trunks out_p and out_n on Metal3, 2 um apart,
+- a second substrate tap strip, then the collector trunks col_a and col_b on Metal4, 0.5 um wide and 2.4 um apart,
+- the cascode array, with the vdd trunk on Metal3 over its dump cascodes and the output trunks out_p and out_n on Metal5, 0.5 um wide, over the whole array,
 - the nine gate lines on Metal3.
+
+Each trunk on Metal4 or Metal5 ends just beyond its outermost taps, and every tap climbs to it through a stack of square via pads.
 
 The nine line drivers stand left of the array, one slice a steering line. Each slice holds its two inverters side by side, the nmos below and the pmos above in one NWell shared by all slices, with a well tap strip above the pmos. Its input pin runs down to the bottom edge on Metal2, and its output runs up on Metal2 to its gate line.
 
-Each npn13G2 ties its emitter plate on Metal2 down to the lower tap strip, both ends of its base bar to its input line, and its collector bar through a stub up to its collector trunk. The collector stubs fall midway between one unit's vdd strap and the next unit's collector strap, the only straps that reach down to the trunks, so the npn pitch is a whole number of array columns (three).
+Each npn13G2 ties its emitter plate on Metal2 down to the lower tap strip, both ends of its base bar to its input line, and its collector bar through a 0.3 um Metal2 stub up to its collector trunk, which it meets with two vias at each level. The collector stubs fall midway between one unit's vdd strap and the next unit's collector strap, so the npn pitch is a whole number of array columns (three).
 
 Cascode array
 -------------
 
 The array has 28 columns at a pitch of 4.65 um: a dummy, the 13 positions of a pair of units (side a, then side b), and a dummy. By position the groups are 2 2 2 1 2 1 0 1 2 1 2 2 2, where group 0 is the one-unit group, 1 the four-unit group and 2 the eight-unit group, so the three groups of each side share the centre of that side's units. The dummies are a unit's devices with every terminal on vss, which LVS drops.
 
-A unit is one column. Its dump, neg and pos cascodes and its replica load are stacked from the bottom, with their fingers across the column. The gates are joined by a poly bar at the left of each device and reach the gate lines on three Metal2 straps (pos, neg and dump). The replica load's gate and source join the dump strap on Metal1. Four Metal2 straps over the devices, 0.8 um apart, carry the pos output, the collector, the neg output and vdd. The collector takes the inner diffusions of each cascode, whichever of drain and source the netlist names it, and its strap lies midway between the two output straps. Both output straps start at the neg cascode and cross both output trunks, and the collector and vdd straps cross all three lower trunks, so every unit loads out_p and out_n alike and col_a and col_b alike. An a unit and a b unit differ only in the via that joins each strap to its trunk.
+A unit is one column. Its dump, neg and pos cascodes and its replica load are stacked from the bottom, with their fingers across the column. The gates are joined by a poly bar at the left of each device and reach the gate lines on three Metal2 straps, in the order dump, neg and pos from the left. The pos gate strap lies next to the output straps because it is the shortest of the three beside them. The replica load's gate and source join the dump strap on Metal1.
+
+Four straps over the devices carry the pos output, the collector, the neg output and vdd, the first three 0.8 um apart. The collector takes the inner diffusions of each cascode, whichever of drain and source the netlist names it. Its strap is on Metal2, lies midway between the two output straps and runs from the lower collector trunk to 0.25 um above the pos cascode, so it reaches past the outer stripes of the pos cascode as it does past those of the neg cascode. The output straps are on Metal3 and meet each drain stripe through a via1 and via2 stacked on a Metal2 landing of the minimum area. Both span the neg cascode to the replica load's drain. The vdd strap covers the dump cascode only. A Metal1 stripe runs past its diffusion only as far as its own strap.
+
+The two output tracks lie over the lower stripes of the neg cascodes and over the replica loads, at the ends of the output straps. At the array centre the trunks swap tracks (out_n jogs on Metal5 and out_p passes under it on Metal4), so each output sees the neg cascodes, the pos cascodes and the loads alike. An a unit and a b unit differ only in the vias that join each strap to its trunk.
 
 Ports
 -----
@@ -45,17 +50,17 @@ Every port is labelled in the top cell.
      - Metal3
      - left end of the input lines, under the transconductor row
    * - out_p, out_n
-     - Metal3
+     - Metal5
      - right end of the output trunks
    * - col_a, col_b
-     - Metal3
+     - Metal4
      - left end of the collector trunks
    * - pos0 to dump2
      - Metal2
      - bottom edge, at the input of each line driver
    * - vdd
      - Metal3
-     - left end of the vdd trunk
+     - left end of the vdd trunk, level with the dump cascodes
    * - vss
      - Metal1
      - left end of the lower substrate tap strip
@@ -65,36 +70,30 @@ Checks
 
 signoff/vga.toml judges the cell: DRC in the kit's KLayout deck (density and antenna rules are not run), LVS by Magic and netgen, extraction of capacitance only (Magic gives the wires no resistance and extracts no inductance), and the row weight_phase_spread. The row is the largest phase deviation of the weights -13, -12, -9, -5, +5, +9 and +12 from +13 at 24.125 GHz, with 180 deg taken from the negative weights. Its bench (benches/vga_weights.sp) loads the vga as vga_block does, with the second vga dumping on the same sum tanks, the driver input and the collector resonators, and denvmod/weights.py computes the figure from the printed phases. The planted fault tests/faults/vga_cascode_gate.patch puts the pos cascode of each side's one-unit group on the four-unit line, which LVS catches.
 
-The run of signoff/vga.toml gave DRC 0, LVS matched (148 devices, 17 ports) and the row as follows.
+The run of ``signoff run signoff/vga.toml -j 2`` gave DRC 0, LVS matched (148 devices, 17 ports), the planted fault caught by LVS and the row as follows.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic (deg)
      - Extracted (deg)
    * - typical
-     - 0.63
-     - 1.01
+     - 0.18
    * - slow_cold
-     - 0.42
-     - 0.94
+     - 0.14
    * - slow_hot
-     - 0.36
-     - 1.06
+     - 0.12
    * - fast_cold
-     - 1.72
-     - 0.98
+     - 0.21
    * - fast_hot
-     - 1.27
-     - 1.08
+     - 0.24
 
 The limit is 2 deg.
 
 Wiring capacitance
 ------------------
 
-The extracted wiring is much larger than the estimated wire loads of cells/vga_wire_loads.spice. The table gives the sum of every extracted wiring capacitance on each net, to ground and to other nets (731.6 fF in all).
+The extracted wiring is larger than the estimated wire loads of cells/vga_wire_loads.spice. The table gives the sum of every capacitor on each net in the output of ``signoff extract signoff/vga.toml vga``, to ground and to other nets (639.5 fF in all).
 
 .. list-table::
    :header-rows: 1
@@ -104,18 +103,20 @@ The extracted wiring is much larger than the estimated wire loads of cells/vga_w
      - Extracted (fF)
    * - col_a, col_b
      - 4
-     - 62.1, 61.0
+     - 49.9, 50.8
    * - out_p, out_n
      - 8
-     - 79.4, 81.1
+     - 55.0, 54.7
    * - gate_pos0, gate_neg0, gate_dump0
      - 2
-     - 42.2, 64.8, 65.6
+     - 39.6, 61.7, 62.7
    * - gate_pos1, gate_neg1, gate_dump1
      - 4
-     - 82.4, 102.3, 104.8
+     - 75.3, 90.5, 94.1
    * - gate_pos2, gate_neg2, gate_dump2
      - 6
-     - 112.5, 152.5, 138.4
+     - 98.4, 129.2, 116.7
 
-On each output the largest parts are 17 fF to gate_dump2 (the source strips of the replica loads beside their drains), 14 fF to the other output and 11 fF to each collector. On each collector they are 18 fF to vdd and 14 to 17 fF to vss. col_b couples 0.8 fF more to out_p than to out_n, while col_a couples to both within 0.05 fF. The cause of that difference was not found.
+On each output the largest parts are 10.8 fF to the other output, 8.0 fF to col_a, 8.4 fF to col_b, 7.7 fF to gate_dump2 and 7.0 fF to vss. On each collector they are 15 to 17 fF to vss, 7.6 fF (col_a) and 8.9 fF (col_b) to vdd, 8.0 to 8.4 fF to each output and 4.7 fF to the other collector. col_a couples to out_p and out_n within 0.02 fF and col_b within 0.05 fF.
+
+Much of what remains lies in the PCells' own Metal1. By the sidewall coefficient of the kit's extraction rules, the source and drain stripes of one cascode, 0.35 um apart over a 2 um finger, couple about 0.2 fF per pair, which is about 5 fF of each output-to-collector figure over 13 units. The stripes of the replica loads, with 2.95 um fingers, account in the same way for most of the coupling to gate_dump2.

@@ -8,11 +8,13 @@ sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from devices import Design, mos_cell, npn_cell  # noqa: E402
 
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+VIA3, M4, VIA4, M5 = (49, 0), (50, 0), (66, 0), (67, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2)}
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25)}
 
 STRAP = 0.42
 TRUNK = 0.6
+WIDE = 0.5
 ROLES = ("pos", "neg", "dump")
 
 netlist, pcells, output = sys.argv[1:4]
@@ -35,6 +37,7 @@ def box(layer, x0, y0, x1, y1):
 
 
 labelled = set()
+taps = {}
 
 
 def label(layer, text, x0, y0, x1, y1):
@@ -60,6 +63,24 @@ def via2(x, y):
     x, y = grid(x), grid(y)
     box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box(M2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def lift(x, y):
+    """via2 on a via1, its Metal2 stretched to the minimum area, for a stripe that joins a Metal3 strap"""
+    via2(x, y)
+    box(M2, x - 0.1, y - 0.365, x + 0.1, y + 0.365)
+
+
+def via_up(x, y, layer, base=M2):
+    """stacked vias and square pads from a strap on base up to the trunk on layer"""
+    if base == M2:
+        via2(x, y)
+    x, y = grid(x), grid(y)
+    for cut, metal in ((VIA3, M3), (VIA4, M4)):
+        if layer == metal:
+            return
+        box(metal, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def pcell(name):
@@ -124,9 +145,10 @@ def gate_pad(device, x, yc, via=True):
 
 
 # unit column: gate straps on the left, diffusion straps over the devices
-GATE_X = {role: 0.25 + STRAP * i for i, role in enumerate(ROLES)}
-ACTIVE_X = round(GATE_X["dump"] + 0.145 + 0.185, 2)
-DIFF_X = [ACTIVE_X + 0.2 + 0.8 * k for k in range(4)]
+# the pos gate strap, the shortest above its device, runs next to the output straps
+GATE_X = {role: 0.25 + STRAP * i for i, role in enumerate(("dump", "neg", "pos"))}
+ACTIVE_X = round(max(GATE_X.values()) + 0.145 + 0.185, 2)
+DIFF_X = [ACTIVE_X + 0.3 + 0.8 * k for k in range(3)] + [ACTIVE_X + 2.6]
 REACH = DIFF_X[-1] + 0.145
 # the collector strap sits between the two output straps, so it couples to out_p and out_n alike
 STRAP_X = {"pos": DIFF_X[0], "col": DIFF_X[1], "neg": DIFF_X[2], "dump": DIFF_X[3]}
@@ -157,18 +179,19 @@ npn_geometry = pcell(npn_cell(design.npns[0])[0])
 (nx0, ny0), (nx1, ny1) = npn_geometry.bounding_box()
 NPN_Y = 2.7 - ny0
 TAP_MID = NPN_Y + ny1 + 0.45
-# vdd runs between the collector trunks, which it shields from each other and loads alike
+# collector trunks on Metal4 below the array, output trunks on Metal5 over it
 COL_Y = {design.side_col[side]: TAP_MID + 1.6 + 2.4 * i for i, side in enumerate(design.sides)}
-VDD_Y = TAP_MID + 2.8
-STACK_Y = max(COL_Y.values()) + 0.65
+STACK_Y = max(COL_Y.values()) + 0.75
 device_y = {}
 y = STACK_Y
 for role in stack:
     device_y[role] = y
     y += height[role] + GAP
-OUT_Y = {"out_p": y + 0.15, "out_n": y + 2.15}
+VDD_Y = device_y["dump"] + height["dump"] / 2
+# the two output tracks lie at the ends of the output straps, over the replica load and the neg cascode
+TRACK_Y = [device_y["load"] + height["load"] / 2, device_y["neg"] + 0.15]
 gate_nets = [f"gate_{role}{group}" for role in ROLES for group in range(len(design.lines))]
-GATE_Y = {net: OUT_Y["out_n"] + 1.6 + TRUNK * i for i, net in enumerate(gate_nets)}
+GATE_Y = {net: y + 0.4 + TRUNK * i for i, net in enumerate(gate_nets)}
 TOP_Y = max(GATE_Y.values())
 
 
@@ -252,14 +275,15 @@ columns.append("dummy")
 ARRAY_RIGHT = ARRAY_X + PITCH * len(columns)
 
 
-def unit_column(xc, side, unit):
+def unit_column(xc, side, unit, out_y):
     devices = {role: mos_turned(unit[role], xc + ACTIVE_X, device_y[role]) for role in stack}
     col_net = design.side_col[side]
     for role in stack:
         device = devices[role]
-        reach = max(xc + ACTIVE_X + device.finger, xc + REACH)
-        for s0, s1 in device.stripes:
-            box(M1, xc + ACTIVE_X, device.y + s0, reach, device.y + s1)
+        # a stripe runs past its diffusion only as far as its own strap
+        for k, (s0, s1) in enumerate(device.stripes):
+            tap = STRAP_X["pos" if role == "load" else "col" if k % 2 else role]
+            box(M1, xc + ACTIVE_X, device.y + s0, max(xc + ACTIVE_X + device.finger, xc + tap + 0.145), device.y + s1)
         yc = device.y + height[role] / 2
         pad = GATE_X["dump" if role == "load" else role]
         gate_pad(device, xc + pad, yc)
@@ -272,28 +296,34 @@ def unit_column(xc, side, unit):
         device = devices[role]
         for k in range(len(device.stripes)):
             via1(xc + STRAP_X["col" if k % 2 else role], middle(device, k))
+            if role != "dump" and k % 2 == 0:
+                lift(xc + STRAP_X[role], middle(device, k))
     load = devices["load"]
     for k in range(len(load.stripes)):
         if k % 2:
             via1(xc + STRAP_X["pos"], middle(load, k))
+            lift(xc + STRAP_X["pos"], middle(load, k))
         else:
             box(M1, xc + GATE_X["dump"] - 0.08, middle(load, k) - 0.08, xc + ACTIVE_X, middle(load, k) + 0.08)
     box(M1, xc + GATE_X["dump"] - 0.145, middle(load, 0) - 0.08, xc + GATE_X["dump"] + 0.145,
         middle(load, len(load.stripes) - 1) + 0.08)
 
     # straps
-    low_col = min(COL_Y.values()) - 0.15
+    low_col = min(COL_Y.values()) - 0.195
     x = xc + STRAP_X["col"]
-    box(M2, x - 0.1, low_col, x + 0.1, middle(devices["pos"], len(devices["pos"].stripes) - 1) + 0.145)
-    via2(x, COL_Y[col_net])
-    top_out = max(OUT_Y.values()) + 0.15
-    # both output straps start at the lower of the pos and neg cascodes, so the collector strap sees them alike
+    # the collector strap overruns the pos cascode as it does the neg one, so both outputs see it alike
+    box(M2, x - 0.1, low_col, x + 0.1, device_y["pos"] + height["pos"] + GAP / 2)
+    via_up(x, COL_Y[col_net], M4)
+    taps.setdefault(col_net, []).append(x)
+    # output straps on Metal3, clear of the collector strap and the stripes below
     for role in ("pos", "neg"):
         x = xc + STRAP_X[role]
-        box(M2, x - 0.1, middle(devices["neg"], 0) - 0.145, x + 0.1, top_out)
-        via2(x, OUT_Y[design.side_out[side][role]])
+        box(M3, x - 0.1, middle(devices["neg"], 0) - 0.145, x + 0.1, middle(load, len(load.stripes) - 2) + 0.145)
+        via_up(x, out_y[design.side_out[side][role]], M5, base=M3)
+        taps.setdefault(design.side_out[side][role], []).append(x)
     x = xc + STRAP_X["dump"]
-    box(M2, x - 0.1, low_col, x + 0.1, middle(devices["dump"], len(devices["dump"].stripes) - 1) + 0.145)
+    dump = devices["dump"]
+    box(M2, x - 0.1, middle(dump, 0) - 0.145, x + 0.1, middle(dump, len(dump.stripes) - 1) + 0.145)
     via2(x, VDD_Y)
     for role in ROLES:
         yc = devices[role].y + height[role] / 2
@@ -315,13 +345,17 @@ def dummy_column(xc):
     box(M1, bar - 0.08, TAP_MID + 0.5, bar + 0.08, top_y - 0.07)
 
 
+# the output trunks swap tracks at the array centre, so each sees the pos and the neg cascodes alike
+SWAP = len(columns) // 2
+SWAP_X = ARRAY_X + PITCH * SWAP
 for i, column in enumerate(columns):
     xc = ARRAY_X + PITCH * i
     if column == "dummy":
         dummy_column(xc)
     else:
         side, index = column
-        unit_column(xc, side, design.units[side][index])
+        tracks = TRACK_Y if i < SWAP else TRACK_Y[::-1]
+        unit_column(xc, side, design.units[side][index], dict(zip(("out_p", "out_n"), tracks)))
 
 # transconductors: common centroid row, a b b a b a a b
 per_side = {col: [n for n in design.npns if n.nodes[0] == col] for col in design.cols}
@@ -361,9 +395,15 @@ for slot, letter in enumerate(order):
     box(M2, x + cx0, ym - 0.1, x + cx1, ym + 0.1)
     for k in range(int((cx1 - cx0 - 0.29) / 0.45) + 1):
         via1(x + cx0 + 0.145 + 0.45 * k, ym, m1=(0.29, cy1 - cy0), m2=(0.29, 0.2))
-    box(M2, centre_x - 0.35, ym, centre_x + 0.35, max(COL_Y.values()) + 0.15)
+    # narrow stub, with two vias at each level where it meets its trunk
+    top_y = COL_Y[col]
+    box(M2, centre_x - 0.15, ym, centre_x + 0.15, max(COL_Y.values()) + 0.195)
+    box(M2, centre_x - 0.35, top_y - 0.195, centre_x + 0.35, top_y + 0.195)
+    box(M3, centre_x - 0.405, top_y - 0.195, centre_x + 0.405, top_y + 0.195)
     for dx in (-0.21, 0.21):
-        box(VIA2, centre_x + dx - 0.095, COL_Y[col] - 0.095, centre_x + dx + 0.095, COL_Y[col] + 0.095)
+        box(VIA2, centre_x + dx - 0.095, top_y - 0.095, centre_x + dx + 0.095, top_y + 0.095)
+        box(VIA3, centre_x + dx - 0.095, top_y - 0.095, centre_x + dx + 0.095, top_y + 0.095)
+    taps.setdefault(col, []).append(centre_x)
 
     # emitter: plate down to the substrate tap strip, between the two base taps
     box(M2, centre_x - 0.35, TAP_LOW + 0.5, centre_x + 0.35, NPN_Y + ey0 + 0.01)
@@ -391,20 +431,33 @@ for x in (ARRAY_X + 0.5, min(low_right, mid_right) - 0.5):
     via1(x, TAP_MID + 0.5, m1=(0.29, 0.29), m2=(0.29, 0.29))
     box(M2, x - 0.145, TAP_LOW + 0.5, x + 0.145, TAP_MID + 0.5)
 
-# trunks and port labels
-right = math.ceil(ARRAY_RIGHT)
+# trunks and port labels, each trunk only as long as its taps need
 for net, y in COL_Y.items():
-    box(M3, ARRAY_X, y - 0.15, REGION_RIGHT, y + 0.15)
+    left = min(taps[net]) - 0.7
+    box(M4, left, y - WIDE / 2, max(taps[net]) + 0.2, y + WIDE / 2)
     if net in design.ports:
-        label(M3, net, ARRAY_X, y - 0.15, ARRAY_X + 0.5, y + 0.15)
+        label(M4, net, left, y - WIDE / 2, left + 0.5, y + WIDE / 2)
 for net, y in IN_Y.items():
     box(M3, npn_left + nx0 - 0.5, y - 0.15, npn_left + nx0 + NPN_PITCH * len(order), y + 0.15)
     label(M3, net, npn_left + nx0 - 0.5, y - 0.15, npn_left + nx0, y + 0.15)
 box(M3, 0.5, VDD_Y - 0.15, ARRAY_RIGHT, VDD_Y + 0.15)
 label(M3, "vdd", 0.5, VDD_Y - 0.15, 1.0, VDD_Y + 0.15)
-for net, y in OUT_Y.items():
-    box(M3, ARRAY_X, y - 0.15, right, y + 0.15)
-    label(M3, net, right - 0.5, y - 0.15, right, y + 0.15)
+# out_n jogs on Metal5 at the swap, out_p dips to Metal4 to pass under it
+upper, lower = TRACK_Y
+start = min(taps["out_p"] + taps["out_n"]) - 0.2
+right = max(taps["out_p"] + taps["out_n"]) + 0.7
+box(M5, start, upper - WIDE / 2, SWAP_X - 0.5, upper + WIDE / 2)
+box(M5, SWAP_X + 0.5, lower - WIDE / 2, right, lower + WIDE / 2)
+middle_y = (upper + lower) / 2
+box(M4, SWAP_X - 0.9, middle_y - 0.15, SWAP_X + 0.9, middle_y + 0.15)
+for x, y in ((SWAP_X - 0.75, upper), (SWAP_X + 0.75, lower)):
+    box(M4, x - 0.15, min(y, middle_y) - 0.15, x + 0.15, max(y, middle_y) + 0.15)
+    box(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+box(M5, start, lower - WIDE / 2, SWAP_X + 0.25, lower + WIDE / 2)
+box(M5, SWAP_X - 0.25, lower - WIDE / 2, SWAP_X + 0.25, upper + WIDE / 2)
+box(M5, SWAP_X - 0.25, upper - WIDE / 2, right, upper + WIDE / 2)
+label(M5, "out_p", right - 0.5, lower - WIDE / 2, right, lower + WIDE / 2)
+label(M5, "out_n", right - 0.5, upper - WIDE / 2, right, upper + WIDE / 2)
 for net, y in GATE_Y.items():
     box(M3, 0.5, y - 0.15, ARRAY_RIGHT, y + 0.15)
 label(M1, "vss", 0.1, TAP_LOW + 0.1, 0.9, TAP_LOW + 0.9)
