@@ -1,12 +1,12 @@
 vga block: signed weight gain and phase at 24.125 GHz, headroom, steering edge
 
-* ltank resonates both vgas and the driver input at ftest. the gain peak lies 0.3 GHz lower because
-* the transconductance falls with frequency, so tuning to the peak tilts the weight phases.
+* ltank resonates both vgas, their estimated wire loads and the driver input near ftest. 104 pH
+* lies between the 100 and 105 pH points of a sweep at typical, which gave 13.4 and 14.4 dB.
 .param ftest = 24.125e9
-.param ltank = 146.5p
+.param ltank = 104p
 .param rtank = {6.2831853*ftest*ltank/12}
 .param rsource = 75
-.param lcol = 550p
+.param lcol = 420p
 .param rcol = {6.2831853*ftest*lcol/12}
 
 vsupply vdd 0 {vdd}
@@ -226,7 +226,7 @@ let level = 0.5 * high
 set mid_level = "$&level"
 let level = 0.9 * high
 set high_level = "$&level"
-tran 2p 700p
+tran 2p 1500p
 meas tran line_rise_ns trig v(x1.gate_pos2) val=$low_level rise=1 targ v(x1.gate_pos2) val=$high_level rise=1
 meas tran line_delay_ns trig v(a_pos2) val=$mid_level rise=1 targ v(x1.gate_pos2) val=$mid_level rise=1
 let value = line_rise_ns * 1e9

@@ -31,22 +31,23 @@ xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_ne
 * the cascode sources load each collector with about 145 fF, a pole near 12.5 GHz that cost
 * 6.7 dB at 24 GHz. col_a and col_b swing in antiphase at one dc level, so a coil between them
 * carries only the difference of the a and b currents (0.11 mA at most in 10 mismatch samples).
-* 550 pH: the least weight phase spread of vga_block at slow_hot in a 400 to 700 pH sweep.
-lcol_ia col_ia lcol_i1 275p
-rcol_i lcol_i1 lcol_i2 6.95
-lcol_ib lcol_i2 col_ib 275p
-lcol_qa col_qa lcol_q1 275p
-rcol_q lcol_q1 lcol_q2 6.95
-lcol_qb lcol_q2 col_qb 275p
+* 420 pH with 72 pH sum coils: the most gain at slow_hot in state 0 of a sweep of both on the
+* extracted vga (380 to 600 pH, 70 to 78 pH), 2.4 dB against 7.0 dB at typical.
+lcol_ia col_ia lcol_i1 210p
+rcol_i lcol_i1 lcol_i2 5.305
+lcol_ib lcol_i2 col_ib 210p
+lcol_qa col_qa lcol_q1 210p
+rcol_q lcol_q1 lcol_q2 5.305
+lcol_qb lcol_q2 col_qb 210p
 
 * sum tank, centre tap fed through a damping resistor
-* l from a sweep of the whole circuit at typical with the neutralised driver (ls 94 to 106 pH,
-* ld 125 to 155 pH), q = 12. 10 ohm damps the common mode (driver block bench) and drops 24 mV
-* of vga current in state 0.
-ls_p sum_p ls_p1 98p
-rs_p ls_p1 sum_ct 1.24
-ls_n sum_n ls_n1 98p
-rs_n ls_n1 sum_ct 1.24
+* ls tuned with the collector coils on the extracted vga, ld from a sweep of the whole circuit at
+* typical with the neutralised driver (125 to 155 pH), q = 12. 10 ohm damps the common mode
+* (driver block bench) and drops 24 mV of vga current in state 0.
+ls_p sum_p ls_p1 72p
+rs_p ls_p1 sum_ct 0.909
+ls_n sum_n ls_n1 72p
+rs_n ls_n1 sum_ct 0.909
 rs_ct sum_ct vdd 10
 
 xdrv sum_p sum_n out_p out_n vb_drv vss driver
