@@ -1,7 +1,7 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STDCELL_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES = states compress power common_mode bias_loop function
+BENCHES = states stability compress power common_mode bias_loop function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 

@@ -25,13 +25,15 @@ set small_v = "$&small"
 echo "lo_amplitude_v = $drive_v"
 echo "small_amplitude_v = $small_v"
 
-* small and large drive, same time step
+* small and large drive, same time step. the large drive shifts the driver base bias, which
+* settles through its 1 kohm feed over several ns, so each run is 8 ns long and the post step
+* compares its last two 48-cycle windows.
 alter @vdrive[sin] = [ 0 $small_v 24.125e9 ]
-tran 1p 4n
+tran 1p 8n
 let out_diff = v(out_p) - v(out_n)
 wrdata small.txt out_diff
 alter @vdrive[sin] = [ 0 $drive_v 24.125e9 ]
-tran 1p 4n
+tran 1p 8n
 let out_diff = v(out_p) - v(out_n)
 wrdata large.txt out_diff
 .endc

@@ -62,8 +62,11 @@ vlo lo_p lo_n dc 0 sin(0 50.3m 24.125e9) portnum 1 z0 100
 vout out_p out_n dc 0 portnum 2 z0 100
 cmixer out_p out_n 60f
 
-* the run is held to 3 ps steps and a looser reltol than the other benches, to fit its
-* time budget. no run at finer steps has been compared with it.
+* 3 ps steps and reltol 1e-3 hold the run near 22 CPU-min. at typical a run at 1 ps and
+* reltol 1e-4 put single states up to 2 deg and 0.12 dB away from this one, and there some
+* states still turned by up to 0.7 deg across their settled window (phase_drift_deg), so the
+* settled phase depends on how the steps damp that tail. runs at 6 and 8 ps steps were up to
+* 2.7 to 3.9 deg away from the 1 ps run.
 .option klu reltol=1e-3
 
 .control

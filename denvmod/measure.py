@@ -60,6 +60,13 @@ def rms(values):
     return float(np.sqrt(np.mean(values ** 2)))
 
 
+def mu_factor(s11, s21, s12, s22):
+    """Edwards-Sinsky stability factor; above 1 at every frequency means unconditionally stable."""
+    s11, s21, s12, s22 = (np.asarray(s, dtype=complex) for s in (s11, s21, s12, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
 def figures(networks, frequencies=FREQUENCIES_HZ):
     if len(networks) != STATES:
         raise MeasurementError(f"{len(networks)} states given, {STATES} needed")
@@ -76,9 +83,7 @@ def figures(networks, frequencies=FREQUENCIES_HZ):
         gain_err.append(rms(gain_db - gain_db.mean()))
         gain_min = min(gain_min, float(gain_db.min()))
         s11_max = max(s11_max, float((20 * np.log10(np.abs(s11))).max()))
-        delta = s11 * s22 - s12 * s21
-        mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
-        mu_min = min(mu_min, float(mu.min()))
+        mu_min = min(mu_min, float(mu_factor(s11, s21, s12, s22).min()))
     rms_phase = max(phase_err)
     return {
         "rms_phase_err_deg": rms_phase,
