@@ -61,7 +61,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - Once the vga is drawn, its separately drawn units mismatch independently, while copies made with m share one draw, so the schematic and the extracted views would disagree.
      - low
      - Schematic instances follow the layout's units one for one, and a schematic mismatch run stays as a make target.
-     - not built yet (pending with the drawn vga)
+     - mismatch_yield row on the extracted vga; `make mismatch_schematic` on the schematic with wire loads, recorded in the README
    * - C1
      - The mixer load is purely differential, so in common mode the driver collectors lose their load and the Ld tanks turn inductive at 24 GHz. Collector-base capacitance then gives the bases a negative conductance, and the driver can oscillate in common mode while every differential figure stays clean.
      - high
@@ -70,13 +70,23 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - D1
      - The least gain over the states was -0.88 dB at slow_hot and 13.2 dB at fast_cold. The 4 um cascodes put the collector pole near 12.5 GHz, two gm stages at a constant current lose about 3.7 dB from -40 C to 85 C, and the ppf loses 9.3 dB into the transconductors.
      - high
-     - A 550 pH coil with Q = 12 joins col_a and col_b of each vga, outside the drawn core, and resonates the collector capacitance. The schematic gives 3.9 dB at slow_hot and 16.3 dB at fast_cold (commit 3e2f7a3).
+     - A coil with Q = 12 joins col_a and col_b of each vga, outside the drawn core, and resonates the collector capacitance. Before drawing, the schematic gave 3.9 dB at slow_hot and 16.3 dB at fast_cold (commit 3e2f7a3). The drawn vga's wiring took about 2 dB of that margin, and with both coils retuned on the extracted vga the least gain is 1.7 dB at slow_hot and 11.7 dB at fast_cold (commit d3c8d6f).
      - gain row at every corner on the extracted vga
    * - D2
      - The least stability factor mu over 10 to 50 GHz was 0.99 at fast_cold, because the cmim neutralisation of the driver cancels its collector-base capacitance only within a few per cent.
      - medium
      - The driver is neutralised by npn13G2 collector-base junctions that follow the hbt corner (case E1).
      - stability row of the project configuration (stability bench, 1 to 60 GHz, every state, every corner)
+   * - D3
+     - The function bench runs at 3 ps steps and reltol 1e-3, was never compared with a finer run, and takes about 23 CPU-min a corner against 12.
+     - medium
+     - Compared at typical with a run at 1 ps and reltol 1e-4: 16 states in sector in both, but single states up to 1.98 deg and 0.12 dB apart, because states still turn after the largest jumps. Three faster settings were tried and were further off. Not fixed.
+     - function rows; phase_drift_deg and function_states.csv of the function bench; function_accuracy and function_cpu_time on signoff/pending
+   * - D4
+     - The compress bench measured its large-drive transient 2 to 4 ns after the operating point, before the driver base bias had settled.
+     - low
+     - Both transients run 8 ns, and the post step fails a run whose last two 48-cycle windows differ by more than 0.05 dB.
+     - compression row at every corner (large_settling_db printed)
    * - D5
      - `make` stopped at pip with "externally-managed-environment" on a Debian system Python.
      - medium

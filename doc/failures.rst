@@ -128,3 +128,50 @@ Cause
    The packages were installed into whatever python3 was found, and Debian protects its own.
 Fix
    The packages go into a virtual environment under build/venv with the versions pinned in requirements.txt, and .ci/run installs python3-venv where it is missing.
+
+Function bench not within 1 deg of a finer run
+----------------------------------------------
+Symptom
+   At typical the function bench as CI runs it (3 ps steps, reltol 1e-3) put state 1 1.98 deg and state 14 1.20 deg away from a run at 1 ps and reltol 1e-4, against 1 deg. Both found 16 states in sector. The fine run took 69.6 CPU-min and the CI setting 22 CPU-min.
+Cause
+   After the largest jumps some states still turn by up to 0.74 deg across their settled window (phase_drift_deg in the fine run), so the settled phase depends on how the time steps damp that tail, and reltol 1e-3 adds about 2 deg of noise to a four-cycle phase. The gate-level logic takes about 85% of the run: with the steering pins on fixed sources the first 8.5 ns took 37.9 CPU-s against 252.6.
+Attempts
+   6 ps steps at reltol 1e-3 took 28.5 CPU-min and were 2.66 deg away. 6 ps steps with trtol 30 took 11.7 CPU-min and were 3.25 deg and 0.51 dB away. 8 ps steps with trtol 30 took 12.1 CPU-min and were 3.89 deg and 0.68 dB away. A run at 3 ps and reltol 1e-4 did not finish within 60 minutes.
+Fix
+   None yet. The bench keeps 3 ps and reltol 1e-3, prints phase_drift_deg and writes function_states.csv, and both misses stand on signoff/pending.
+
+Compress window not settled
+---------------------------
+Symptom
+   The large-drive gain still moved by 0.02 to 0.04 dB per 2 ns after the 2 to 4 ns window of the compress bench.
+Cause
+   The driver base bias recovers from the rectified drive with a time constant near 3 ns at slow_hot, not the 1 ns of its feed alone. A 16 ns run read a drop of 0.119 dB at 8 ns, at most 0.136 dB between 10 and 12 ns, and 0.131 dB at 16 ns.
+Fix
+   Both transients run 8 ns, and the post step compares the last 48-cycle window with the one before and fails the run above 0.05 dB.
+
+Output wiring of the drawn vga
+------------------------------
+Symptom
+   The first drawn vga put 103 to 107 fF of wiring on each output and about 60 fF on each collector, against estimated wire loads of 8 and 4 fF, and the least gain of the whole circuit fell to -3.2 dB at typical (states bench on the extracted vga).
+Cause
+   The output and collector trunks ran the whole array width on Metal3 beside the gate lines and vdd, and the output straps crossed the trunks of the other nets.
+Fix
+   The strap order and the trunk places were changed (80 fF), then the collector trunks moved to Metal4 and the output trunks to Metal5, each ending at its last connection (55 fF on each output, 50 fF on each collector). The sum coils (72 pH) and the collector coils (420 pH) were retuned on the extracted vga, which gives 1.7 dB at slow_hot and 6.7 dB at typical. The wire load estimates now come from this extraction.
+
+DRC of the first vga drawing
+----------------------------
+Symptom
+   Contacts of the tap tiles 0.16 um apart (Cnt.b, M1.b), Metal2 and Via2 off the 5 nm grid at the npn base stubs, gate contact pads and stacked vias under the least Metal1 and Metal2 area, and pSD of the npn13G2 too close to the tap strip.
+Cause
+   Tap tiles of 1 um at a 1 um pitch, coordinates centred without snapping, single-contact pads at the least width, and a tap strip placed at the npn cell's outline.
+Fix
+   Tap tiles overlap at twice the contact pitch, every coordinate is snapped to 5 nm, the pads are 0.29 by 0.33 um, the stacked vias became a Metal2 strap, and the strip was moved up.
+
+Operating point lost on the schematic at fast_hot
+-------------------------------------------------
+Symptom
+   With the wire loads taken from the extraction, the states bench on the schematic (benches/schematic.toml) lost the operating point of one state at fast_hot: gmin and source stepping and the transient operating point all failed in an npn13G2 of the I vga. The same bench on the extracted vga converged at every corner.
+Cause
+   Not found. The added capacitors carry no DC, so the failure is a convergence of the self-heating npn13G2 that depends on the order of the nodes.
+Fix
+   None yet. The schematic runs are make targets, and the run is recorded as failed.
