@@ -5,7 +5,7 @@ BENCHES = states stability compress power common_mode bias_loop function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks mismatch_schematic
+.PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic
 
 all: build typical
 
@@ -87,6 +87,10 @@ blocks: wired
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
+
+# every bench but function and stability on the schematic with estimated wire loads, at every corner
+schematic: logic wired
+	signoff sim benches/schematic.toml states compress power common_mode bias_loop --samples 0 --out build/schematic
 
 # mismatch row on the schematic with estimated wire loads, 80 states runs
 mismatch_schematic: logic wired

@@ -7,19 +7,20 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
  100 ohm ----+-(ct to vss)-[ppf]---------->  | vga (I) |--+--(Ls, ct via 10 ohm)--||--[driver]--(Ld)--> mixer LO
              |       DC block, q_p/q_n  -->  | vga (Q) |--+                           npn13G2 pair      100 ohm || 60 fF
              |       two RC-CR stages        +---------+
-             |                ^                   ^ 18 steering pins
-  iref --[bias]---vb_vga------+                   |
-             +----vb_drv--------------------------|-----------> driver bases
-                                       [steer_ctrl] <-- clk rst_n load state[3:0]
+             |                ^               |  |    ^ 18 steering pins
+             |                |    col_a -(Lcol)- col_b  (one coil a vga)
+  iref --[bias]---vb_vga------+                       |
+             +----vb_drv------------------------------|-------> driver bases
+                                           [steer_ctrl] <-- clk rst_n load state[3:0]
 ```
 
 | Block | Source | Content |
 |---|---|---|
 | ppf | cells/ppf.spice | DC block, two staggered RC-CR stages in rsil and cap_cmim, stage 1 driven on its 0 and 180 deg inputs, bias fed from vb_vga |
-| vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or vdd, local line drivers |
+| vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, their collectors col_a and col_b brought out to a coil, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or vdd, output load replicas, local line drivers; drawn in common centroid by layout/vga.py (doc/vga_layout.rst) |
 | bias | cells/bias.spice | npn13G2 reference at iref, nmos sense and pmos line driver holding its collector at one V_GS |
-| driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair with cross-coupled neutralisation |
-| denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
+| driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair, neutralised by the collector-base junctions of cross-coupled npn13G2 copies held off |
+| denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin, the collector coils, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
 
 The state table, the pin list and the figure definitions are those of the denvmod architecture (sections State table, Ports of the analog macro denvmod and Figures).
@@ -51,14 +52,22 @@ The function bench found every state settled within 1.85 ns of its load edge (re
 
 ## Set-up
 
-Two commands do everything on a machine with the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys and signoff:
+Two commands do everything on a machine with the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys, KLayout, Magic, Netgen and signoff:
 
 ```
-make        # Python packages, sizing tables, gate-level logic, and every bench at typical with its figures
+make        # Python packages, sizing tables, gate-level logic, the drawn vga, and every bench at typical with its figures
 make test   # pytest, then signoff run on each configuration in signoff/
 ```
 
-Both install the Python packages of requirements.txt (scikit-rf, numpy, pytest) first. `.ci/run` runs `make build` (packages, tables and logic) and `make test`, and prints signoff/pending. `make blocks CORNER=slow_cold` runs the block benches that sized ppf, vga and driver at one corner.
+Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, pytest, gdstk) into a virtual environment under build/venv first. `.ci/run` installs python3-venv where it is missing, runs `make build` (packages, tables, logic, wire-loaded schematic and the vga's GDS) and `make test`, and prints signoff/pending.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | layout/vga.py, which writes build/gds/vga.gds |
+| `make picture` | doc/vga_layout.png from that GDS |
+| `make blocks CORNER=slow_cold` | the block benches that sized ppf, vga and driver, at one corner |
+| `make schematic` | the states, compress, power, common_mode and bias_loop benches on the schematic with estimated wire loads, at every corner |
+| `make mismatch_schematic` | the mismatch row on the schematic with estimated wire loads |
 
 signoff is a tool that the project needs. It judges the benches against the specification's limits at every corner. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures, each of which is listed in signoff/pending with its reason.
 
@@ -67,11 +76,11 @@ signoff is a tool that the project needs. It judges the benches against the spec
 | Folder | Content |
 |---|---|
 | cells | hand-written SPICE of every block, one block a file |
-| benches | ngspice decks of the benches that signoff runs, and the block benches used while sizing |
+| benches | ngspice decks of the benches that signoff runs, the block benches used while sizing, and the configurations of the make targets that run the schematic |
 | rtl | steer_ctrl and its Yosys script |
 | denvmod | measurement code that the benches call after each run, and the netlist converter of the logic |
 | tables | scripts that build the sizing tables in build/tables from the kit's models |
 | layout | the gdstk script that draws the vga from the kit's PCells, the PCell writer and the picture generator |
-| tests | pytest cases of the measurement code and the netlist converter, with synthetic inputs in tests/cases |
-| doc | design review and design failures |
-| signoff | the configuration, its locked limits and the pending list |
+| tests | pytest cases of the measurement code and the netlist converters, with synthetic inputs in tests/cases, and the planted faults in tests/faults |
+| doc | design review, design failures, gain budget and the vga layout |
+| signoff | the project configuration with its locked limits, the vga's analog configuration, and the pending list |
