@@ -18,7 +18,7 @@ The cell is 162.5 um wide and 27.7 um high. From the bottom up it holds:
 - the cascode array, with the vdd trunk on Metal3 over its dump cascodes and the output trunks out_p and out_n on Metal5, 0.5 um wide, over the whole array,
 - the nine gate lines on Metal3.
 
-Each trunk on Metal4 or Metal5 ends just beyond its outermost taps, and every tap climbs to it through a stack of square via pads.
+Each trunk on Metal4 or Metal5 ends just beyond its outermost taps, and every tap climbs to it through a stack of square via pads. The collector trunks carry about 1.2 mA DC and the output trunks up to about 1.2 mA. Their width has not been checked against the kit's electromigration limits.
 
 The nine line drivers stand left of the array, one slice a steering line. Each slice holds its two inverters side by side, the nmos below and the pmos above in one NWell shared by all slices, with a well tap strip above the pmos. Its input pin runs down to the bottom edge on Metal2, and its output runs up on Metal2 to its gate line.
 
@@ -70,7 +70,7 @@ Checks
 
 signoff/vga.toml judges the cell: DRC in the kit's KLayout deck (density and antenna rules are not run), LVS by Magic and netgen, extraction of capacitance only (Magic gives the wires no resistance and extracts no inductance), and the row weight_phase_spread. The row is the largest phase deviation of the weights -13, -12, -9, -5, +5, +9 and +12 from +13 at 24.125 GHz, with 180 deg taken from the negative weights. Its bench (benches/vga_weights.sp) loads the vga as vga_block does, with the second vga dumping on the same sum tanks, the driver input and the collector resonators, and denvmod/weights.py computes the figure from the printed phases. The planted fault tests/faults/vga_cascode_gate.patch puts the pos cascode of each side's one-unit group on the four-unit line, which LVS catches.
 
-The run of ``signoff run signoff/vga.toml -j 2`` gave DRC 0, LVS matched (148 devices, 17 ports), the planted fault caught by LVS and the row as follows.
+The run of ``signoff run signoff/vga.toml -j 2`` at commit 5f3d590 gave DRC 0, LVS matched (148 devices, 17 ports), the planted fault caught by LVS and the row as follows.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +93,13 @@ The limit is 2 deg.
 Wiring capacitance
 ------------------
 
-The extracted wiring is larger than the estimated wire loads of cells/vga_wire_loads.spice. The table gives the sum of every capacitor on each net in the output of ``signoff extract signoff/vga.toml vga``, to ground and to other nets (639.5 fF in all).
+The extracted wiring is far larger than the first estimated wire loads, which cells/vga_wire_loads.spice now takes from this extraction. The table gives the sum of every capacitor on each net in the output of ``signoff extract signoff/vga.toml vga`` at commit 5f3d590, to ground and to other nets (639.5 fF in all).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Estimated (fF)
+     - First estimate (fF)
      - Extracted (fF)
    * - col_a, col_b
      - 4

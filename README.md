@@ -27,28 +27,29 @@ The state table, the pin list and the figure definitions are those of the denvmo
 
 ## Results
 
-The figures below come from the `signoff run` of commit 20e57fe on a clean clone (`.ci/run`, 28.8 minutes wall time on 8 cores, 200 CPU-minutes). Every figure is simulated on the schematic with estimated wire loads, at the corners of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). The worst value and the corner that gave it are listed, with the range over all corners that the row covers.
+The extracted figures come from the `signoff run` of commit 7a4d3e3 on a clean clone (`.ci/run`, 39.5 minutes wall time and 297 CPU-minutes on 8 cores). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The schematic figures come from `make schematic` and `make mismatch_schematic` on the same circuit, with the vga's wire loads estimated from its extraction. The function and stability benches were not run on the schematic, and its states run at fast_hot lost its operating point (doc/failures.rst), so that corner is missing from the schematic column. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers.
 
-| Row | Limit | Worst | Corner of the worst | Range | Status |
-|---|---|---|---|---|---|
-| function_typical (states in sector) | at least 16 | 16 | typical | 16 | met |
-| function (states in sector) | at least 16 | 16 | every corner | 16 to 16 | met |
-| rms_phase_error | at most 4 deg | 1.12 deg | typical | 0.84 to 1.12 deg | met |
-| rms_gain_error | at most 0.8 dB | 0.26 dB | fast_hot | 0.19 to 0.26 dB | met |
-| gain | at least 0 dB | -0.88 dB | slow_hot | -0.88 to 13.2 dB | not met (pending) |
-| input_reflection | at most -10 dB | -16.3 dB | fast_hot | -20.5 to -16.3 dB | met |
-| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 1 | typical, 1.14 V, -40 C and 85 C | 40 of 40 at each temperature | met |
-| compression (gain drop) | at most 1 dB | 0.02 dB | fast_cold | -0.16 to 0.02 dB | met |
-| supply_power | at most 29 mW | 13.9 mW | typical | 13.9 mW | met |
-| npn_headroom (least V_CE) | at least 0.3 V | 0.41 V | slow_cold | 0.41 V | met |
-| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 74.9 deg | fast_hot | 74.9 to 124.3 deg | met |
-| model_agreement | at most 1.5 deg | | | | not built yet (pending) |
-| logic_bench, logic_reset | 0 | | | | not built yet (pending) |
-| flow setup, hold and route rows | slack at least 0, no violation | | | | not built yet (pending) |
-| rms_phase_error_stretch | at most 2.5 deg | 1.12 deg | typical | 1.12 deg | met (stretch, gates nothing) |
-| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0006 | slow_hot | 0.0002 to 0.0006 | met |
+| Row | Limit | Schematic | Extracted vga | Status |
+|---|---|---|---|---|
+| function_typical (states in sector) | at least 16 | | 16 | met |
+| function (states in sector) | at least 16 | | 16 at every corner | met |
+| rms_phase_error | at most 4 deg | 1.08 deg, typical (0.92 to 1.08) | 1.18 deg, fast_hot (0.94 to 1.18) | met |
+| rms_gain_error | at most 0.8 dB | 0.21 dB, slow_hot (0.18 to 0.21) | 0.22 dB, fast_hot (0.19 to 0.22) | met |
+| gain | at least 0 dB | 1.30 dB, slow_hot (1.30 to 10.4) | 1.74 dB, slow_hot (1.74 to 11.7) | met |
+| input_reflection | at most -10 dB | -16.3 dB, slow_hot (-20.4 to -16.3) | -16.3 dB, slow_hot (-20.4 to -16.3) | met |
+| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.38 to 2.20 deg) and at 85 C (0.26 to 2.25 deg) | 40 of 40 at -40 C and at 85 C | met |
+| compression (gain drop) | at most 1 dB | 0.17 dB, slow_hot (0.05 to 0.17) | 0.13 dB, slow_hot (0.05 to 0.13) | met |
+| supply_power | at most 29 mW | 13.9 mW, typical | 13.9 mW, typical | met |
+| npn_headroom (least V_CE) | at least 0.3 V | 0.41 V, slow_cold | 0.41 V, slow_cold | met |
+| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 74.7 deg, fast_hot (74.7 to 125.6) | 74.7 deg, fast_hot (74.7 to 125.6) | met |
+| model_agreement | at most 1.5 deg | | | not built yet (pending) |
+| logic_bench, logic_reset | 0 | | | not built yet (pending) |
+| flow setup, hold and route rows | slack at least 0, no violation | | | not built yet (pending) |
+| rms_phase_error_stretch | at most 2.5 deg | 1.08 deg, typical | 1.02 deg, typical | met (stretch, gates nothing) |
+| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0048, slow_hot | 0.0018, slow_hot | met |
+| stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | | 1.022, fast_hot (1.022 to 1.029) | met |
 
-The function bench found every state settled within 1.85 ns of its load edge (recovery_ns at slow_cold, 1.48 ns at fast_hot). The least stability factor mu over the band was 1.05 (fast_cold, states bench). A function run takes about 23 CPU-minutes a corner, against 12 in the time budget of the plan, because the gate-level logic holds 1670 transistors.
+The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.85 ns of its load edge (recovery_ns at slow_cold, 1.49 ns at fast_hot). `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction, the weight phase row (0.12 to 0.24 deg against a project limit of 2 deg) and its planted fault. Each function run took 25 to 26 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the whole run took longer than the 30 minutes that CI aims at. Both stand on signoff/pending.
 
 ## Set-up
 
