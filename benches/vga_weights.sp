@@ -1,11 +1,12 @@
 vga weights: phase of the signed weights 5, 9, 12 and 13 against +13 at 24.125 GHz
 
-* load as in vga_block: both vgas on the sum tanks with the driver input, collector resonators
+* load as in vga_block: both vgas on the sum tanks with the driver input, collector resonators,
+* tank values of vga_block
 .param ftest = 24.125e9
-.param ltank = 146.5p
+.param ltank = 104p
 .param rtank = {6.2831853*ftest*ltank/12}
 .param rsource = 75
-.param lcol = 550p
+.param lcol = 420p
 .param rcol = {6.2831853*ftest*lcol/12}
 
 vsupply vdd 0 {vdd}
