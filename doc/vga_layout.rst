@@ -70,7 +70,7 @@ Checks
 
 signoff/vga.toml judges the cell: DRC in the kit's KLayout deck (density and antenna rules are not run), LVS by Magic and netgen, extraction of capacitance only (Magic gives the wires no resistance and extracts no inductance), and the row weight_phase_spread. The row is the largest phase deviation of the weights -13, -12, -9, -5, +5, +9 and +12 from +13 at 24.125 GHz, with 180 deg taken from the negative weights. Its bench (benches/vga_weights.sp) loads the vga as vga_block does, with the second vga dumping on the same sum tanks, the driver input and the collector resonators, and denvmod/weights.py computes the figure from the printed phases. The planted fault tests/faults/vga_cascode_gate.patch puts the pos cascode of each side's one-unit group on the four-unit line, which LVS catches.
 
-The run of ``signoff run signoff/vga.toml -j 2`` at commit 5f3d590 gave DRC 0, LVS matched (148 devices, 17 ports), the planted fault caught by LVS and the row as follows.
+The run of ``signoff run signoff/vga.toml -j 4`` at commit efff758 gave DRC 0, LVS matched (148 devices, 17 ports), the planted fault caught by LVS and the row as follows. Its bench loads the vga with the tank values of vga_block (104 pH sum coils, 420 pH collector coils).
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +78,15 @@ The run of ``signoff run signoff/vga.toml -j 2`` at commit 5f3d590 gave DRC 0, L
    * - Corner
      - Extracted (deg)
    * - typical
-     - 0.18
+     - 0.64
    * - slow_cold
-     - 0.14
+     - 0.34
    * - slow_hot
-     - 0.12
+     - 0.25
    * - fast_cold
-     - 0.21
+     - 1.31
    * - fast_hot
-     - 0.24
+     - 1.28
 
 The limit is 2 deg.
 
