@@ -49,7 +49,7 @@ The extracted figures come from the `signoff run` of commit 7a4d3e3 on a clean c
 | common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0048, slow_hot | 0.0018, slow_hot | met |
 | stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | | 1.022, fast_hot (1.022 to 1.029) | met |
 
-The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.85 ns of its load edge (recovery_ns at slow_cold, 1.49 ns at fast_hot). `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction, the weight phase row and its planted fault. Its weights bench was then put on the tank values of vga_block, and the run of commit efff758 passed again, with a weight phase spread of 0.25 to 1.31 deg (fast_cold) against a project limit of 2 deg. Each function run took 25 to 26 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the whole run took longer than the 30 minutes that CI aims at. Both stand on signoff/pending.
+The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.85 ns of its load edge (recovery_ns at slow_cold, 1.49 ns at fast_hot). `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction, the weight phase row and its planted fault. Its weights bench was then put on the tank values of vga_block, and the run of commit efff758 passed again, with a weight phase spread of 0.25 to 1.31 deg (fast_cold) against a project limit of 2 deg. A second `.ci/run` on a clean clone, of commit bcf92c3, gave the same figures for every row of the project configuration and this spread for the vga, in 37.9 minutes wall time and 280 CPU-minutes. Each function run took 25 to 26 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the whole run took longer than the 30 minutes that CI aims at. Both stand on signoff/pending.
 
 ## Set-up
 
