@@ -31,8 +31,9 @@ xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_ne
 * the cascode sources load each collector with about 145 fF, a pole near 12.5 GHz that cost
 * 6.7 dB at 24 GHz. col_a and col_b swing in antiphase at one dc level, so a coil between them
 * carries only the difference of the a and b currents (0.11 mA at most in 10 mismatch samples).
-* 420 pH with 72 pH sum coils: the most gain at slow_hot in state 0 of a sweep of both on the
-* extracted vga (380 to 600 pH, 70 to 78 pH), 2.4 dB against 7.0 dB at typical.
+* 420 pH with 72 pH sum coils, from a state-0 sweep of both on the extracted vga (380 to 600 pH,
+* 70 to 78 pH): 2.4 dB at slow_hot and 7.0 dB at typical, within 0.1 dB of the best slow_hot
+* point (71 pH), which gave 0.4 dB less at typical.
 lcol_ia col_ia lcol_i1 210p
 rcol_i lcol_i1 lcol_i2 5.305
 lcol_ib lcol_i2 col_ib 210p

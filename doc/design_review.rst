@@ -96,12 +96,12 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - With 50 fF cmim neutralisation, ff at -40 C with the cap corner at wcs and the hbt at bcs gave mu = 0.73 at 26.3 GHz (|S22| of 1.38), because the cmim and the hbt do not share a corner and the driver tolerates only about 4% of residue.
      - high
      - Neutralisation by the collector-base junction of three npn13G2 copies a side (nx 11), AC-coupled to the opposite base and held off at vss.
-     - stability row at the five corners; a recorded state-0 sweep at the four crossed corners (ff and ss, each with the opposite cap corner) gave mu of at least 1.02 from 0.25 to 60 GHz
+     - stability row at the five corners; a state-0 sweep at the four crossed corners (ff and ss, each with the opposite cap corner), run once and not a bench of the project, gave mu of at least 1.02 from 0.25 to 60 GHz
    * - E2
      - The collector resonators double the sensitivity of the RMS phase error to an I/Q asymmetry at the collectors. 10 fF more on the Q collectors gave 2.9 deg at fast_cold (1.8 deg without the coils), and a Q coil 5% larger than the I coil gave 2.3 deg.
      - medium
      - The I and Q vga use one drawn cell, so their collector routes inside the cell are equal. The four coils and their leads outside the core must be drawn as mirror images; a 5% coil asymmetry takes about 1.4 deg of the 4 deg row.
-     - recorded review runs (states bench at fast_cold with the Q collectors loaded or the Q coil enlarged); not a bench of the project
+     - review runs of the states bench at fast_cold with the Q collectors loaded or the Q coil enlarged, run once and not kept; not a bench of the project
    * - E3
      - The routed collector ports detune the resonators. The first drawn vga put about 60 fF of wiring on each collector, which alone cost 3.6 dB at slow_hot.
      - medium
