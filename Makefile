@@ -5,11 +5,12 @@ BENCHES = states stability compress power common_mode bias_loop function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic
+.PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic \
+	powerup curves plots
 
 all: build typical
 
-build: deps tables logic wired layout
+build: deps tables logic wired layout table
 
 deps: $(VENV)/.done
 
@@ -95,3 +96,52 @@ schematic: logic wired
 # mismatch row on the schematic with estimated wire loads, 80 states runs
 mismatch_schematic: logic wired
 	signoff sim benches/schematic.toml states --corner typical --out build/mismatch_schematic
+	$(call record_run,build/mismatch_schematic,signoff sim benches/schematic.toml states --corner typical,schematic with wire loads)
+
+# datasheet runs on the extracted vga; each output folder gets an origin.txt with the commit and
+# command, which the plots carry
+JOBS ?= 2
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo ' with local changes')
+record_run = printf 'commit %s\ncommand %s\nview %s\n' '$(COMMIT)' '$(2)' '$(3)' > $(1)/origin.txt
+
+POWERUP_RUN = signoff sim benches/datasheet.toml powerup --samples 0 -j $(JOBS) --out build/datasheet/powerup
+SWEEP_RUN = signoff sim benches/datasheet.toml sweep --corner typical,slow_hot --samples 0 -j $(JOBS) --out build/datasheet/sweep
+STATES_RUN = signoff sim benches/datasheet.toml states --samples 0 -j $(JOBS) --out build/datasheet/states
+
+powerup: logic layout
+	$(POWERUP_RUN)
+	$(call record_run,build/datasheet/powerup,$(POWERUP_RUN),extracted vga)
+
+curves: logic layout
+	$(SWEEP_RUN)
+	$(call record_run,build/datasheet/sweep,$(SWEEP_RUN),extracted vga)
+	$(STATES_RUN)
+	$(call record_run,build/datasheet/states,$(STATES_RUN),extracted vga)
+
+# PNG curves of doc/ from the runs of make curves and a mismatch run: make plots MISMATCH=build/mismatch_schematic
+MISMATCH ?= build/mismatch_schematic
+
+plots: $(VENV)/.done
+	$(PYTHON) -m denvmod.plots --sweep build/datasheet/sweep --states build/datasheet/states --mismatch $(MISMATCH) --out doc
+
+# state table of the logic bench, from the model's weight list
+.PHONY: table
+
+table: build/model/state_table.txt
+
+build/model/state_table.txt: denvmod/model.py $(VENV)/.done
+	$(PYTHON) -m denvmod.model table $@
+
+# every block bench, stability and states at crossed corners inside the specification's ranges, run once outside CI
+crossed: logic layout
+	signoff sim benches/crossed.toml ppf_block vga_block driver_block bias_loop common_mode stability states --samples 0 -j $(JOBS) --out build/crossed
+
+# state logic bench and reset test in Icarus, on RTL and gates, against the model's state table
+.PHONY: logic_bench flow
+
+logic_bench: logic table
+	$(PYTHON) -m denvmod.logic
+
+# stock OpenROAD flow of steer_ctrl, all of it under build/flow, then its slack and route figures
+flow: deps
+	$(PYTHON) -m denvmod.flow
