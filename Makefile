@@ -1,7 +1,7 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STDCELL_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES = states stability compress power common_mode bias_loop function
+BENCHES = states stability compress power common_mode bias_loop model logic flow function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
@@ -68,11 +68,20 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic wired layout
+# the configurations run side by side, because the vga's single-threaded DRC fits in the tail of
+# the project run; each log is printed whole when both have ended
+SIGNOFF_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
+
+signoff: logic wired layout table
 	@cat signoff/pending
-	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -62,17 +62,15 @@ vlo lo_p lo_n dc 0 sin(0 50.3m 24.125e9) portnum 1 z0 100
 vout out_p out_n dc 0 portnum 2 z0 100
 cmixer out_p out_n 60f
 
-* 3 ps steps and reltol 1e-3 hold the run near 22 CPU-min. at typical a run at 1 ps and
-* reltol 1e-4 put single states up to 2 deg and 0.12 dB away from this one, and there some
-* states still turned by up to 0.7 deg across their settled window (phase_drift_deg), so the
-* settled phase depends on how the steps damp that tail. runs at 6 and 8 ps steps were up to
-* 2.7 to 3.9 deg away from the 1 ps run.
-.option klu reltol=1e-3
+* trapezoidal steps of 5 ps at reltol 1e-3 take about 16 CPU-min at typical, gear at 3 ps about
+* 23. against a run at 1 ps, gear and reltol 1e-4 both put single states up to 1.5 deg and 0.2 dB
+* away, because some states still turn after the largest jumps.
+.option klu reltol=1e-3 method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p 52.8n
+tran 5p 52.8n
 let out_diff = v(out_p) - v(out_n)
 let clock = v(clk)
 let loading = v(load)

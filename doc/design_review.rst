@@ -80,7 +80,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - D3
      - The function bench runs at 3 ps steps and reltol 1e-3, was never compared with a finer run, and takes about 23 CPU-min a corner against 12.
      - medium
-     - Compared at typical with a run at 1 ps and reltol 1e-4: 16 states in sector in both, but single states up to 1.98 deg and 0.12 dB apart, because states still turn after the largest jumps. Three faster settings were tried and were further off. Not fixed.
+     - Compared at typical with a run at 1 ps and reltol 1e-4: 16 states in sector in both, but single states up to 1.98 deg and 0.12 dB apart, because states still turn after the largest jumps. Three faster settings were tried and were further off. On the extracted vga the bench now runs 5 ps trapezoidal steps, 16.4 CPU-min at typical and 1.53 deg and 0.19 dB from a new 1 ps run (3 ps gear was 1.53 deg and 0.14 dB away). Not fixed.
      - function rows; phase_drift_deg and function_states.csv of the function bench; function_accuracy and function_cpu_time on signoff/pending
    * - D4
      - The compress bench measured its large-drive transient 2 to 4 ns after the operating point, before the driver base bias had settled.

@@ -136,9 +136,9 @@ Symptom
 Cause
    After the largest jumps some states still turn by up to 0.74 deg across their settled window (phase_drift_deg in the fine run), so the settled phase depends on how the time steps damp that tail, and reltol 1e-3 adds about 2 deg of noise to a four-cycle phase. The gate-level logic takes about 85% of the run: with the steering pins on fixed sources the first 8.5 ns took 37.9 CPU-s against 252.6.
 Attempts
-   6 ps steps at reltol 1e-3 took 28.5 CPU-min and were 2.66 deg away. 6 ps steps with trtol 30 took 11.7 CPU-min and were 3.25 deg and 0.51 dB away. 8 ps steps with trtol 30 took 12.1 CPU-min and were 3.89 deg and 0.68 dB away. A run at 3 ps and reltol 1e-4 did not finish within 60 minutes.
+   6 ps steps at reltol 1e-3 took 28.5 CPU-min and were 2.66 deg away. 6 ps steps with trtol 30 took 11.7 CPU-min and were 3.25 deg and 0.51 dB away. 8 ps steps with trtol 30 took 12.1 CPU-min and were 3.89 deg and 0.68 dB away. A run at 3 ps and reltol 1e-4 did not finish within 60 minutes. On the extracted vga, a new 1 ps run (gear, reltol 1e-4, 76.7 CPU-min under load) put the bench at 3 ps gear 1.53 deg and 0.14 dB away, and 5 ps trapezoidal steps (16.4 CPU-min) 1.53 deg and 0.19 dB away.
 Fix
-   None yet. The bench keeps 3 ps and reltol 1e-3, prints phase_drift_deg and writes function_states.csv, and both misses stand on signoff/pending.
+   The bench runs 5 ps trapezoidal steps at reltol 1e-3, prints phase_drift_deg and writes function_states.csv. Both misses stand on signoff/pending.
 
 Compress window not settled
 ---------------------------
@@ -175,3 +175,14 @@ Cause
    Not found. The added capacitors carry no DC, so the failure is a convergence of the self-heating npn13G2 that depends on the order of the nodes.
 Fix
    None yet. The schematic runs are make targets, and the run is recorded as failed.
+
+CI longer than 30 minutes
+-------------------------
+Symptom
+   .ci/run on a clean clone took 39.5 minutes wall time and 297 CPU-minutes on 8 cores before the model, logic and flow benches and three more faults were added, against the 30 minutes that CI aims at. The function runs, the 85 states runs and the two 8 ns transients of each compress run took most of it.
+Cause
+   The gate-level logic holds 1670 transistors, which every time step of the function bench evaluates, and each states run solves 32 operating points by gmin stepping (16 explicit, 16 inside sp), about 0.65 CPU-s each.
+Attempts
+   The function bench at 5 ps trapezoidal steps took 16.4 CPU-min at typical against about 23 at 3 ps gear, with the same distance from a 1 ps run (1.53 deg, 0.19 dB), and was kept. The compress transients at 2 ps instead of 1 ps read the small-drive gain 2.1 dB low at slow_hot and a gain drop of -1.96 dB, and were not kept. For the operating points of the states bench, three gmin steps, source stepping alone and a gmin factor of 100 took 2.8 to 350 times as long as dynamic gmin stepping; node sets from the typical operating point cut one operating point from 0.70 to 0.23 CPU-s, but only with the internal gate, driver and thermal nodes of the extracted vga, which change with the state and have other names on the schematic, and without those nodes Newton failed and fell back to gmin stepping (2.3 CPU-s). None of these was kept.
+Fix
+   None that reaches 30 minutes. The item stands on signoff/pending with the wall time of the last CI run.

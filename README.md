@@ -53,22 +53,29 @@ The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted v
 
 ## Set-up
 
-Two commands do everything on a machine with the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys, KLayout, Magic, Netgen and signoff:
+Two commands do everything on a machine with the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Magic, Netgen and signoff:
 
 ```
-make        # Python packages, sizing tables, gate-level logic, the drawn vga, and every bench at typical with its figures
-make test   # pytest, then signoff run on each configuration in signoff/
+make        # Python packages, sizing tables, gate-level logic, state table, the drawn vga, and every bench at typical with its figures
+make test   # pytest, then signoff run on each configuration in signoff/, side by side
 ```
 
-Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, pytest, gdstk) into a virtual environment under build/venv first. `.ci/run` installs python3-venv where it is missing, runs `make build` (packages, tables, logic, wire-loaded schematic and the vga's GDS) and `make test`, and prints signoff/pending.
+Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, pytest, gdstk, matplotlib, pillow) into a virtual environment under build/venv first. `.ci/run` installs python3-venv where it is missing, checks that the tools above are there, runs `make build` (packages, tables, logic, wire-loaded schematic, the vga's GDS and the state table) and `make test`, and prints signoff/pending.
 
 | Target | What it runs |
 |---|---|
 | `make layout` | layout/vga.py, which writes build/gds/vga.gds |
 | `make picture` | doc/vga_layout.png from that GDS |
+| `make table` | the state table of the model, build/model/state_table.txt, which the logic testbench reads |
+| `make logic_bench` | the logic testbench and reset test of steer_ctrl in Icarus, on the RTL and the gate netlist (doc/logic.rst) |
+| `make flow` | the stock OpenROAD flow of steer_ctrl in build/flow, and its slack and route figures |
 | `make blocks CORNER=slow_cold` | the block benches that sized ppf, vga and driver, at one corner |
 | `make schematic` | the states, compress, power, common_mode and bias_loop benches on the schematic with estimated wire loads, at every corner |
 | `make mismatch_schematic` | the mismatch row on the schematic with estimated wire loads |
+| `make crossed` | the block, stability and states benches at eight crossed corners (doc/crossed_corners.rst) |
+| `make powerup` | the power-up bench at every corner, on the extracted vga |
+| `make curves` | the wide-band sweep at typical and slow_hot and the states bench at every corner, for the datasheet |
+| `make plots` | the datasheet's PNG curves in doc/ from the runs of `make curves`, `make powerup` and a mismatch run |
 
 signoff is a tool that the project needs. It judges the benches against the specification's limits at every corner. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures, each of which is listed in signoff/pending with its reason.
 
@@ -77,11 +84,12 @@ signoff is a tool that the project needs. It judges the benches against the spec
 | Folder | Content |
 |---|---|
 | cells | hand-written SPICE of every block, one block a file |
-| benches | ngspice decks of the benches that signoff runs, the block benches used while sizing, and the configurations of the make targets that run the schematic |
+| benches | ngspice decks of the benches that signoff runs, the model's block decks, the logic testbenches, the block benches used while sizing, and the configurations of the make targets that run the schematic, the crossed corners and the datasheet |
 | rtl | steer_ctrl and its Yosys script |
-| denvmod | measurement code that the benches call after each run, and the netlist converter of the logic |
+| flow | the stock OpenROAD flow's configuration and constraints for steer_ctrl, and the script that runs it |
+| denvmod | measurement code that the benches call after each run, the error, noise and array model, the runners of the logic testbench and the flow, the plot script, and the netlist converter of the logic |
 | tables | scripts that build the sizing tables in build/tables from the kit's models |
 | layout | the gdstk script that draws the vga from the kit's PCells, the PCell writer and the picture generator |
 | tests | pytest cases of the measurement code and the netlist converters, with synthetic inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review, design failures, gain budget and the vga layout |
+| doc | datasheet, design review, design failures, gain budget, model, logic, crossed corners and the vga layout |
 | signoff | the project configuration with its locked limits, the vga's analog configuration, and the pending list |
