@@ -154,3 +154,13 @@ logic_bench: logic table
 # stock OpenROAD flow of steer_ctrl, all of it under build/flow, then its slack and route figures
 flow: deps
 	$(PYTHON) -m denvmod.flow
+
+# array-factor patterns of doc/ from a model run at typical
+MODEL_RUN = signoff sim signoff/denvmod.toml model --corner typical --samples 0 --out build/datasheet/model
+
+pattern: logic layout table
+	$(MODEL_RUN)
+	$(call record_run,build/datasheet/model,$(MODEL_RUN),model on the extracted vga)
+	$(PYTHON) -m denvmod.array_plot --model build/datasheet/model --out doc
+
+.PHONY: pattern crossed

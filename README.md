@@ -27,7 +27,7 @@ The state table, the pin list and the figure definitions are those of the denvmo
 
 ## Results
 
-The extracted figures come from the `signoff run` of commit 7a4d3e3 on a clean clone (`.ci/run`, 39.5 minutes wall time and 297 CPU-minutes on 8 cores). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The schematic figures come from `make schematic` and `make mismatch_schematic` on the same circuit, with the vga's wire loads estimated from its extraction. The function and stability benches were not run on the schematic, and its states run at fast_hot lost its operating point (doc/failures.rst), so that corner is missing from the schematic column. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers.
+The extracted figures come from the `signoff run` of commit c51ca20 on a clean clone (`.ci/run`, exit 0, SIGNOFF PASS for both configurations, 53.2 minutes wall time and 288 CPU-minutes on 8 cores with two datasheet runs beside it). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The schematic figures come from `make schematic` and `make mismatch_schematic` on the same circuit of an earlier commit (7a4d3e3), with the vga's wire loads estimated from its extraction. The function, stability and model benches were not run on the schematic, and its states run at fast_hot lost its operating point (doc/failures.rst), so that corner is missing from the schematic column. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers.
 
 | Row | Limit | Schematic | Extracted vga | Status |
 |---|---|---|---|---|
@@ -37,19 +37,24 @@ The extracted figures come from the `signoff run` of commit 7a4d3e3 on a clean c
 | rms_gain_error | at most 0.8 dB | 0.21 dB, slow_hot (0.18 to 0.21) | 0.22 dB, fast_hot (0.19 to 0.22) | met |
 | gain | at least 0 dB | 1.30 dB, slow_hot (1.30 to 10.4) | 1.74 dB, slow_hot (1.74 to 11.7) | met |
 | input_reflection | at most -10 dB | -16.3 dB, slow_hot (-20.4 to -16.3) | -16.3 dB, slow_hot (-20.4 to -16.3) | met |
-| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.38 to 2.20 deg) and at 85 C (0.26 to 2.25 deg) | 40 of 40 at -40 C and at 85 C | met |
+| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.38 to 2.20 deg) and at 85 C (0.26 to 2.25 deg) | 40 of 40 at -40 C (0.47 to 2.80 deg) and at 85 C (0.41 to 2.92 deg) | met |
 | compression (gain drop) | at most 1 dB | 0.17 dB, slow_hot (0.05 to 0.17) | 0.13 dB, slow_hot (0.05 to 0.13) | met |
 | supply_power | at most 29 mW | 13.9 mW, typical | 13.9 mW, typical | met |
 | npn_headroom (least V_CE) | at least 0.3 V | 0.41 V, slow_cold | 0.41 V, slow_cold | met |
-| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 74.7 deg, fast_hot (74.7 to 125.6) | 74.7 deg, fast_hot (74.7 to 125.6) | met |
-| model_agreement | at most 1.5 deg | | | not built yet (pending) |
-| logic_bench, logic_reset | 0 | | | not built yet (pending) |
-| flow setup, hold and route rows | slack at least 0, no violation | | | not built yet (pending) |
+| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 74.7 deg, fast_hot (74.7 to 125.6) | 74.7 deg, fast_hot (74.7 to 125.5) | met |
+| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | | 0.13 deg, slow_hot (0.02 to 0.13) | met |
+| logic_bench (failures, RTL and gates) | 0 | | 0 | met |
+| logic_reset (outputs unknown after reset) | 0 | | 0 | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | | 0.133 ns, 0.299 ns | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | | 0.640 ns, 0.126 ns | met |
+| flow_route (detailed-route violations) | 0 | | 0 | met |
 | rms_phase_error_stretch | at most 2.5 deg | 1.08 deg, typical | 1.02 deg, typical | met (stretch, gates nothing) |
 | common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0048, slow_hot | 0.0018, slow_hot | met |
-| stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | | 1.022, fast_hot (1.022 to 1.029) | met |
+| stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | | 1.022, fast_hot (1.022 to 1.028) | met |
 
-The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.85 ns of its load edge (recovery_ns at slow_cold, 1.49 ns at fast_hot). `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction, the weight phase row and its planted fault. Its weights bench was then put on the tank values of vga_block, and the run of commit efff758 passed again, with a weight phase spread of 0.25 to 1.31 deg (fast_cold) against a project limit of 2 deg. A second `.ci/run` on a clean clone, of commit bcf92c3, gave the same figures for every row of the project configuration and this spread for the vga, in 37.9 minutes wall time and 280 CPU-minutes. Each function run took 25 to 26 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the whole run took longer than the 30 minutes that CI aims at. Both stand on signoff/pending.
+The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold, 1.53 ns at fast_hot). The model's additive noise floor lies between -143.2 and -138.2 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.08 dB of main beam and raises the sidelobes by at most 0.79 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
+
+The run took longer than the 30 minutes that CI aims at. Each function run took 22 to 28 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the 85 states runs took 116 s each. The CPU time of both benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. The crossed corners of doc/crossed_corners.rst were run once outside CI and met every row.
 
 ## Set-up
 
@@ -76,6 +81,7 @@ Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, p
 | `make powerup` | the power-up bench at every corner, on the extracted vga |
 | `make curves` | the wide-band sweep at typical and slow_hot and the states bench at every corner, for the datasheet |
 | `make plots` | the datasheet's PNG curves in doc/ from the runs of `make curves`, `make powerup` and a mismatch run |
+| `make pattern` | a model run at typical and the array-factor patterns of doc/array_factor.png |
 
 signoff is a tool that the project needs. It judges the benches against the specification's limits at every corner. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures, each of which is listed in signoff/pending with its reason.
 
