@@ -5,6 +5,12 @@ denvmod powerup: output settling after a supply ramp with reset asserted, state 
 vdd vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 .csparam supply_v = {vdd}
 
+* the output stays off until the 100 uA reference has charged the loop compensation on iref and
+* the bias line is up, about 35 ns after the ramp at typical, so the run is 64 ns long. klu and
+* reltol 1e-3 as in the function bench hold its cpu time down. a 4 ps step reads the tone about
+* 0.3 dB low through interpolation, and the settled level alike.
+.option klu reltol=1e-3
+
 * reset asserted throughout, clock idle
 va_clk a_clk 0 0
 va_rst_n a_rst_n 0 0
@@ -38,9 +44,8 @@ alter @vref_supply[pwl] = [ 0 0 1e-9 $&supply_v ]
 
 * every node starts at 0 V with the supplies off
 save out_p out_n
-tran 2p 16n uic
+tran 4p 64n uic
 let out_diff = v(out_p) - v(out_n)
 wrdata powerup.txt out_diff
-rusage totcputime
 .endc
 .end

@@ -128,26 +128,32 @@ def plot_sweep(out, target_folder):
     run = origin(out)
     corners = sweep_corners(out)
     colours = colormaps["tab20"].colors
+    rows = {
+        "phase": [("phase of S21 relative to state 0 (deg)", relative_phase_deg),
+                  ("phase error (deg)", lambda s21: measure.wrap_deg(
+                      relative_phase_deg(s21) - measure.STEP_DEG * np.arange(measure.STATES)[:, None]))],
+        "gain": [("gain |S21| (dB)", lambda s21: 20 * np.log10(np.abs(s21)))],
+    }
     written = []
-    for kind in ("phase", "gain"):
-        figure = Figure(figsize=(4.2 * len(corners), 4.2))
-        axes = figure.subplots(1, len(corners), squeeze=False, sharey=True)
-        for axis, (corner, frequencies, s21) in zip(axes[0], corners):
-            values = relative_phase_deg(s21) if kind == "phase" else 20 * np.log10(np.abs(s21))
-            for state in range(measure.STATES):
-                axis.plot(frequencies / 1e9, values[state], color=colours[state], lw=1.2, label=f"{state}")
-            band_shade(axis)
-            axis.set_title(corner)
-            axis.set_xlabel("frequency (GHz)")
-            axis.grid(alpha=0.3)
+    for kind, panels in rows.items():
+        figure = Figure(figsize=(4.2 * len(corners), 1.2 + 3.2 * len(panels)))
+        axes = figure.subplots(len(panels), len(corners), squeeze=False, sharex=True, sharey="row")
+        for row, (label, values_of) in enumerate(panels):
+            for axis, (corner, frequencies, s21) in zip(axes[row], corners):
+                values = values_of(s21)
+                for state in range(measure.STATES):
+                    axis.plot(frequencies / 1e9, values[state], color=colours[state], lw=1.2, label=f"{state}")
+                band_shade(axis)
+                axis.grid(alpha=0.3)
+                if row == 0:
+                    axis.set_title(corner)
+                if row == len(panels) - 1:
+                    axis.set_xlabel("frequency (GHz)")
+            axes[row, 0].set_ylabel(label)
         if kind == "phase":
-            axes[0, 0].set_ylabel("phase of S21 relative to state 0 (deg)")
             axes[0, 0].set_yticks(np.arange(0, 361, 45))
-        else:
-            axes[0, 0].set_ylabel("gain |S21| (dB)")
-        axes[0, -1].legend(title="state", fontsize=6, title_fontsize=7, ncol=2, loc="center left", bbox_to_anchor=(1.01, 0.5))
-        figure.suptitle(f"{'Phase' if kind == 'phase' else 'Gain'} of the 16 states, 100 ohm differential ports, "
-                        f"band shaded", fontsize=10)
+        axes[0, -1].legend(title="state", fontsize=6, title_fontsize=7, ncol=2, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+        figure.suptitle(f"{kind.capitalize()} of the 16 states, 100 ohm differential ports, band shaded", fontsize=10)
         figure.tight_layout(rect=(0, 0.04, 1, 1))
         caption(figure, run)
         path = Path(target_folder) / f"states_{kind}.png"

@@ -15,18 +15,24 @@ LOAD_OHM = 100.0
 
 
 def cycle_levels(time, value, frequency=FREQUENCY_HZ):
-    """Output level in dBV (peak) of every whole LO cycle from t = 0, and the end time of each cycle."""
+    """Output level in dBV (peak) of every whole LO cycle from t = 0, and the end time of each cycle.
+
+    A run with uic writes no point at t = 0, so a cycle that starts before the first point gets no
+    level (nan) and counts as unsettled.
+    """
     cycles = int(np.floor(time[-1] * frequency * (1 + 1e-12)))
-    ends = np.arange(1, cycles + 1) / frequency
-    levels = np.array([abs(tone.tone(time, value, frequency, (cycle - 1) / frequency, 1)) for cycle in range(1, cycles + 1)])
+    starts = np.arange(cycles) / frequency
+    levels = np.full(cycles, np.nan)
+    for cycle in np.flatnonzero(starts >= time[0]):
+        levels[cycle] = abs(tone.tone(time, value, frequency, starts[cycle], 1))
     with np.errstate(divide="ignore"):
-        return ends, 20 * np.log10(levels)
+        return starts + 1 / frequency, 20 * np.log10(levels)
 
 
 def settling(time, value, frequency=FREQUENCY_HZ):
     time = np.asarray(time, dtype=float)
-    if time.size < 2 or time[0] > 0:
-        raise tone.ToneError("the waveform must start at the supply ramp, t = 0")
+    if time.size < 2 or time[0] < 0 or time[0] >= 1 / frequency:
+        raise tone.ToneError("the waveform must start within one cycle of the supply ramp at t = 0")
     cycles = int(np.floor(time[-1] * frequency * (1 + 1e-12)))
     if cycles < 3 * WINDOW_CYCLES:
         raise tone.ToneError(f"the run holds {cycles} whole cycles, fewer than {3 * WINDOW_CYCLES}")
