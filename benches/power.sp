@@ -2,8 +2,8 @@ denvmod power: supply power with reset asserted, state 0, lo at the compression 
 .include benches/harness_logic.spice
 
 * the operating point is taken with reset asserted, so every register starts in its
-* reset state. no supply ramp is simulated: in a ramp run the bias line was still 60 mV
-* short of its value 8 ns after the ramp, which would not fit the run time.
+* reset state. no supply ramp is simulated: after a ramp the output stays off for 32 to 51 ns
+* and has not settled at 64 ns (powerup bench), which would not fit the run time.
 vdd vdd 0 {vdd}
 
 * reset asserted, clock idle

@@ -186,3 +186,12 @@ Attempts
    The function bench at 5 ps trapezoidal steps took 16.4 CPU-min at typical against about 23 at 3 ps gear, with the same distance from a 1 ps run (1.53 deg, 0.19 dB), and was kept. The compress transients at 2 ps instead of 1 ps read the small-drive gain 2.1 dB low at slow_hot and a gain drop of -1.96 dB, and were not kept. For the operating points of the states bench, three gmin steps, source stepping alone and a gmin factor of 100 took 2.8 to 350 times as long as dynamic gmin stepping; node sets from the typical operating point cut one operating point from 0.70 to 0.23 CPU-s, but only with the internal gate, driver and thermal nodes of the extracted vga, which change with the state and have other names on the schematic, and without those nodes Newton failed and fell back to gmin stepping (2.3 CPU-s). None of these was kept.
 Fix
    None that reaches 30 minutes. The item stands on signoff/pending with the wall time of the last CI run.
+
+Slow power-up
+-------------
+Symptom
+   After a 1 ns supply ramp with reset asserted and the LO at the compression drive, the output stayed off for 32 ns (fast_cold) to 51 ns (slow_cold), rose to a peak, and at typical and fast_cold then fell again by up to 7 dB by 64 ns, so no corner had settled within 0.5 dB at 64 ns (powerup bench, make powerup, extracted vga).
+Cause
+   The 100 uA of iref first charges the 4 pF compensation capacitor of the bias loop on the iref pin (0.15 V at 3 ns), and the bias line then charges the decoupled load feeds. The fall after the peak was not traced to a node.
+Fix
+   None yet. The power-up bench runs longer, and the datasheet gives what it shows.

@@ -1,0 +1,468 @@
+denvmod datasheet
+=================
+
+denvmod is a 4-bit, 360 deg vector-modulation phase shifter for the LO path of one channel of a 24 GHz Doppler radar in IHP SG13G2. It takes the LO from a 100 ohm differential source, sets its phase in 16 steps of 22.5 deg and drives the LO port of a mixer. No state is trimmed. The RMS phase error over the 16 states stays within 4 deg from 24.0 to 24.25 GHz, on 1.14 to 1.32 V and from -40 C to 85 C.
+
+The IP is the analog macro denvmod and its state logic steer_ctrl. Four channels of a sensor use four copies on one supply, clock and reset, so that they all change state on the same clock edge.
+
+Block diagram
+-------------
+
+::
+
+   lo_p/lo_n    Lin            i_p/i_n     +---------+  sum_p/sum_n                     out_p/out_n
+   100 ohm ---+-(ct to vss)-[ppf]------->  | vga (I) |--+--(Ls, ct via 10 ohm)--||--[driver]--(Ld)--> mixer LO
+              |     DC block, q_p/q_n -->  | vga (Q) |--+                            npn13G2 pair     100 ohm || 60 fF
+              |     two RC-CR stages       +---------+
+              |                ^            |  |    ^ 18 steering lines
+              |                |    col_a -(Lcol)- col_b  (one coil a vga)
+   iref --[bias]---vb_vga------+                     |
+              +----vb_drv----------------------------|-------> driver bases
+                                        [steer_ctrl] <-- clk rst_n load state[3:0]
+
+A two-stage RC-CR polyphase filter (ppf) splits the LO into I and Q. Each vga holds two grounded-emitter npn13G2 transconductors under 13 unit cascodes, grouped 1, 4 and 8. A state steers each group to the positive output, the negative output or the supply, so the I and Q weights take the values 0, 5, 9, 12 and 13 of either sign, while the transconductor current, the input impedance and the phase of every finger stay the same in every state. Both vgas add their currents in one pair of tanks, and a neutralised npn13G2 pair drives the mixer through its own tanks. All inductors are off-cell lumped coils with a Q of 12.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.32 V
+     - one domain for denvmod and steer_ctrl
+   * - lo_p, lo_n
+     - in
+     - DC at vss through Lin
+     - LO input, 100 ohm differential, DC-blocked ahead of the ppf
+   * - out_p, out_n
+     - out
+     - DC at vdd through Ld
+     - LO output into 100 ohm in parallel with 60 fF, differential
+   * - iref
+     - in
+     - 100 uA into the pin, pin at 0.42 to 0.53 V
+     - bias reference from a PMOS current source on vdd
+   * - clk
+     - in
+     - CMOS, vdd
+     - steer_ctrl clock, 500 MHz at most; both edges are used
+   * - rst_n
+     - in
+     - CMOS, vdd
+     - reset, low active, asserted asynchronously and released through two clock edges
+   * - load
+     - in
+     - CMOS, vdd
+     - takes state at a rising clock edge when high
+   * - state[3:0]
+     - in
+     - CMOS, vdd
+     - phase state k
+   * - i_pos[2:0], i_neg[2:0], i_dump[2:0], q_pos[2:0], q_neg[2:0], q_dump[2:0]
+     - between steer_ctrl and denvmod
+     - CMOS, vdd, 6 fF each
+     - steering lines; bit 0 is the 1-unit group, bit 1 the 4-unit group and bit 2 the 8-unit group
+
+load and state must be valid 0.4 ns after the rising clock edge and held until the next one, which the flow of steer_ctrl times at its slow and fast library corners with a 5% derate (doc/logic.rst). At a rising edge with load high the lines of the new state rise, and at the following falling edge the lines of the old state fall. Each group therefore always has a conducting cascode, and the transconductors never saturate. After rst_n is released, the third rising edge is the first that can load a state.
+
+State table
+-----------
+
+State k sets the output phase to k x 22.5 deg against state 0. The weights are signed counts of unit cascodes out of 13. The magnitudes 13, 12, 9, 5 and 0 use the groups 8+4+1, 8+4, 8+1, 4+1 and none, the sign selects the pos or neg line of each used group, and each unused group goes to dump. Reset selects state 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - Phase (deg)
+     - I weight
+     - Q weight
+     - I groups
+     - Q groups
+   * - 0
+     - 0
+     - +13
+     - 0
+     - pos 8, 4, 1
+     - dump 8, 4, 1
+   * - 1
+     - 22.5
+     - +12
+     - +5
+     - pos 8, 4, dump 1
+     - pos 4, 1, dump 8
+   * - 2
+     - 45
+     - +9
+     - +9
+     - pos 8, 1, dump 4
+     - pos 8, 1, dump 4
+   * - 3
+     - 67.5
+     - +5
+     - +12
+     - pos 4, 1, dump 8
+     - pos 8, 4, dump 1
+   * - 4
+     - 90
+     - 0
+     - +13
+     - dump 8, 4, 1
+     - pos 8, 4, 1
+   * - 5
+     - 112.5
+     - -5
+     - +12
+     - neg 4, 1, dump 8
+     - pos 8, 4, dump 1
+   * - 6
+     - 135
+     - -9
+     - +9
+     - neg 8, 1, dump 4
+     - pos 8, 1, dump 4
+   * - 7
+     - 157.5
+     - -12
+     - +5
+     - neg 8, 4, dump 1
+     - pos 4, 1, dump 8
+   * - 8
+     - 180
+     - -13
+     - 0
+     - neg 8, 4, 1
+     - dump 8, 4, 1
+   * - 9
+     - 202.5
+     - -12
+     - -5
+     - neg 8, 4, dump 1
+     - neg 4, 1, dump 8
+   * - 10
+     - 225
+     - -9
+     - -9
+     - neg 8, 1, dump 4
+     - neg 8, 1, dump 4
+   * - 11
+     - 247.5
+     - -5
+     - -12
+     - neg 4, 1, dump 8
+     - neg 8, 4, dump 1
+   * - 12
+     - 270
+     - 0
+     - -13
+     - dump 8, 4, 1
+     - neg 8, 4, 1
+   * - 13
+     - 292.5
+     - +5
+     - -12
+     - pos 4, 1, dump 8
+     - neg 8, 4, dump 1
+   * - 14
+     - 315
+     - +9
+     - -9
+     - pos 8, 1, dump 4
+     - neg 8, 1, dump 4
+   * - 15
+     - 337.5
+     - +12
+     - -5
+     - pos 8, 4, dump 1
+     - neg 4, 1, dump 8
+
+The model writes the same table with the 18 line levels at build time (``make table``), and the logic testbench checks steer_ctrl against it. The weights alone leave 0.085 deg RMS phase error and 0.079 dB RMS gain error.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply vdd
+     - 1.14 to 1.32 V, 1.2 V nominal
+   * - temperature
+     - -40 to 85 C
+   * - LO frequency
+     - 24.0 to 24.25 GHz
+   * - LO source
+     - 100 ohm differential
+   * - LO load at out_p, out_n
+     - 100 ohm in parallel with 60 fF, differential (mixer LO port)
+   * - iref
+     - 100 uA into the pin from a PMOS current source on vdd
+   * - clk
+     - 500 MHz at most
+
+Electrical characteristics
+--------------------------
+
+The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run of commit c51ca20 on a clean clone (.ci/run). They hold over the five corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, resistor, capacitor and HBT corners wcs), and fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Least and greatest name their corner. The view says whether a figure comes from the transistors with the vga drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads (extracted), from the model (model), or from the gate-level logic (logic). Phase and gain figures are the worst of 24.0, 24.125 and 24.25 GHz, from S-parameters with 100 ohm references at both ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Limit
+     - View
+   * - RMS phase error over 16 states
+     - 0.94 (slow_hot)
+     - 1.02
+     - 1.18 (fast_hot)
+     - deg
+     - at most 4
+     - extracted
+   * - RMS gain error over 16 states
+     - 0.19 (fast_cold)
+     - 0.21
+     - 0.22 (fast_hot)
+     - dB
+     - at most 0.8
+     - extracted
+   * - Least gain over states and band
+     - 1.74 (slow_hot)
+     - 6.73
+     - 11.67 (fast_cold)
+     - dB
+     - at least 0
+     - extracted
+   * - Small-signal gain, state 0, 24.125 GHz
+     - 2.47 (slow_hot)
+     - 7.19
+     - 12.67 (fast_cold)
+     - dB
+     -
+     - extracted
+   * - Greatest input reflection S11
+     - -20.4 (slow_cold)
+     - -18.4
+     - -16.3 (slow_hot)
+     - dB
+     - at most -10
+     - extracted
+   * - Gain drop at -9 dBm output, state 0
+     - 0.05 (slow_cold)
+     - 0.08
+     - 0.13 (slow_hot)
+     - dB
+     - at most 1
+     - extracted
+   * - Supply power, logic included, iref not counted
+     -
+     - 13.9
+     -
+     - mW
+     - at most 29 (typical)
+     - extracted
+   * - Least V_CE of every npn13G2
+     - 0.409 (slow_cold)
+     - 0.480
+     - 0.480 (typical)
+     - V
+     - at least 0.3 (slow_cold)
+     - extracted
+   * - iref pin voltage
+     - 0.41 (fast_hot)
+     - 0.48
+     - 0.57 (slow_hot)
+     - V
+     - at most 0.75
+     - extracted
+   * - Least stability factor mu, 1 to 60 GHz, every state
+     - 1.022 (fast_hot)
+     - 1.025
+     - 1.028 (slow_cold)
+     -
+     - at least 1
+     - extracted
+   * - Bias loop phase margin
+     - 74.7 (fast_hot)
+     - 97.4
+     - 125.5 (slow_cold)
+     - deg
+     - at least 45
+     - extracted
+   * - Common-mode ring-down ratio at the output
+     - 0.0006 (fast_cold)
+     - 0.0015
+     - 0.0018 (slow_hot)
+     -
+     - at most 0.1
+     - extracted
+   * - States in sector after a load
+     - 16
+     - 16
+     - 16
+     - states
+     - at least 16
+     - extracted, gate-level logic
+   * - Load-to-settled time
+     - 1.53 (fast_hot)
+     - 1.65
+     - 1.89 (slow_cold)
+     - ns
+     -
+     - extracted, gate-level logic
+   * - Mismatch samples within 6 deg, 1.14 V, -40 C and 85 C
+     - 40 of 40 (0.41 to 2.92 deg)
+     -
+     -
+     - samples
+     - at least 36 of 40
+     - extracted
+   * - RMS phase error of the model
+     - 0.81 (slow_hot)
+     - 1.13
+     - 1.16 (fast_hot)
+     - deg
+     -
+     - model
+   * - Model against transistors, RMS phase error
+     - 0.02 (fast_hot)
+     - 0.11
+     - 0.13 (slow_hot)
+     - deg
+     - at most 1.5
+     - model, extracted
+   * - Additive noise floor at -9 dBm output
+     - -143.2 (slow_hot)
+     - -140.5
+     - -138.2 (fast_cold)
+     - dBc/Hz
+     -
+     - model (.noise)
+   * - Additive noise floor at -25 dBm LO input
+     - -135.2 (fast_cold)
+     - -131.8
+     - -129.7 (slow_hot)
+     - dBc/Hz
+     -
+     - model (.noise)
+   * - Steering loss of the four-element array
+     - 0.02 (slow_hot)
+     - 0.07
+     - 0.08 (fast_hot)
+     - dB
+     -
+     - model
+   * - Sidelobe rise of the four-element array
+     - 0.32 (slow_cold)
+     - 0.37
+     - 0.79 (slow_hot)
+     - dB
+     -
+     - model
+
+The mismatch figure counts the 40 fixed-seed samples at typical process and 1.14 V, at -40 C and at 85 C, whose RMS phase error stays within 6 deg. The least gain of those samples spans 7.19 to 13.45 dB at -40 C but only 0.03 to 6.05 dB at 85 C, so the gain at 85 C and low supply has little margin against mismatch, although no row of the specification holds the gain over mismatch. The load-to-settled time runs from the load edge to the point where the output phase stays within its settled window, with the whole circuit and the gate-level logic in ngspice at 5 ps trapezoidal steps. Against a run at 1 ps those steps put single states up to 1.5 deg and 0.2 dB away (doc/failures.rst, section Function bench not within 1 deg of a finer run).
+
+The noise floor is a small-signal estimate from ``.noise`` of the whole circuit in state 0, with no LO drive, referred to the output carrier. ngspice has no periodic noise analysis, so noise that the LO swing folds into the band, and the noise of the LO source and of the mixer port, are not in it. The steering loss and the sidelobe rise are those of a four-element line at half-wavelength spacing, each element in the state of its progressive step with the model's phase and gain errors, against an ideal array and worst over the 16 steps (doc/model.rst).
+
+Power-up
+--------
+
+The powerup bench (benches/powerup.sp, ``make powerup``) starts with every node at 0 V, ramps vdd and the supply of the iref source to the corner's value in 1 ns with rst_n asserted and the LO at the compression drive, and follows the output level over whole LO cycles. Its post step gives the power-up time as the end of the last cycle outside 0.5 dB of the settled level, and fails when the last two 48-cycle windows differ by more than 0.05 dB. No corner settled within the 64 ns of the bench as committed in b843617 (``make powerup`` on the extracted vga), so no power-up time is given yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output on from (ns)
+     - Level at 64 ns
+     - Change over the last two windows (dB)
+   * - typical
+     - 40
+     - -18.3 dBV, falling from -15.5 dBV at 54 ns
+     - -0.69
+   * - slow_cold
+     - 51
+     - -17.6 dBV, rising
+     - +0.67
+   * - slow_hot
+     - 50
+     - -17.3 dBV, rising
+     - +1.66
+   * - fast_cold
+     - 32
+     - -20.4 dBV, falling from -13.2 dBV at 43 ns
+     - -0.39
+
+fast_hot was not run to its end. The output stays off while the 100 uA of iref charges the 4 pF compensation capacitor on the iref pin and the bias line charges the decoupled load feeds (doc/failures.rst, section Slow power-up). The power-up time is therefore only known to exceed 64 ns at every corner that was run.
+
+State logic timing
+------------------
+
+The stock OpenROAD flow closes steer_ctrl at 500 MHz with a 5% derate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries of the kit, in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack
+     - 0.133 ns
+     - 0.640 ns
+   * - worst hold slack
+     - 0.299 ns
+     - 0.126 ns
+
+The router left 0 violations. The logic testbench found 0 failures on the RTL and on the gate netlist, and no output was unknown after reset (doc/logic.rst).
+
+Curves
+------
+
+The curves are drawn by denvmod/plots.py (``make plots``) and denvmod/array_plot.py (``make pattern``) from the runs that each names in its footer, on the extracted vga.
+
+.. image:: states_phase.png
+
+Phase of the 16 states against state 0 from 22 to 26.5 GHz, and the error of each, at typical and at slow_hot (the corner of least gain).
+
+.. image:: states_gain.png
+
+Gain of the 16 states against frequency at typical and at slow_hot.
+
+.. image:: constellation.png
+
+The 16 states at 24.125 GHz at every corner, turned so that state 0 lies on the real axis.
+
+.. image:: mismatch.png
+
+RMS phase error of the 80 mismatch samples at typical process and 1.14 V.
+
+.. image:: array_factor.png
+
+Patterns of the four-element array at five progressive steps, with the model's errors at typical from the model bench of the CI run, against the ideal array.
+
+.. image:: vga_layout.png
+
+The drawn vga cell, 162.5 um by 27.7 um (doc/vga_layout.rst).
+
+Application notes
+-----------------
+
+iref must come from a PMOS current source on vdd of 100 uA. The pin sits at one V_GS of the bias loop's sense transistor, 0.41 V to 0.57 V over the corners, so a source with 0.4 V of headroom at 1.14 V serves. iref sets every current of the macro, and the gain figures assume exactly 100 uA.
+
+The LO input is DC-grounded through the shunt inductor Lin and DC-blocked inside. It must be driven from 100 ohm differential. The compression figure holds at the drive that gives -9 dBm at the output at small-signal gain, that is an available input power of -21.7 dBm (fast_cold) to -11.5 dBm (slow_hot), and -16.2 dBm at typical. Below it the output follows the input linearly, and the noise floor referred to the carrier rises as the drive falls (-129.7 dBc/Hz at worst at a -25 dBm input).
+
+out_p and out_n sit at vdd through the output tank coils. The mixer LO port must be AC-coupled or accept vdd, and its load of 100 ohm in parallel with 60 fF is part of the output tank, so a port far from it moves the gain and the phase of every state alike.
+
+A new state is taken at a rising clock edge with load high. The output reaches its new phase within 1.89 ns of that edge, so loads 3 ns apart, as in the function bench, leave more than 1 ns of every slot settled. All four channels load on the same edge.
+
+rst_n must be asserted while vdd ramps and until the supply has settled. steer_ctrl has no defined state before its reset, and the reset sets state 0 at once, without a clock.
