@@ -23,7 +23,7 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
 | denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin, the collector coils, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
 
-The state table, the pin list and the figure definitions are those of the denvmod architecture (sections State table, Ports of the analog macro denvmod and Figures).
+The state table, the pin list and the figure definitions are those of the denvmod architecture (sections State table, Ports of the analog macro denvmod and Figures). The datasheet (doc/datasheet.rst) gives the pins with their levels and timing, the state table, the characteristics at every corner with their curves, and application notes.
 
 ## Results
 
@@ -54,7 +54,7 @@ The extracted figures come from the `signoff run` of commit c51ca20 on a clean c
 
 The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold, 1.53 ns at fast_hot). The model's additive noise floor lies between -143.2 and -138.2 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.08 dB of main beam and raises the sidelobes by at most 0.79 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
 
-The run took longer than the 30 minutes that CI aims at. Each function run took 22 to 28 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the 85 states runs took 116 s each. The CPU time of both benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. The crossed corners of doc/crossed_corners.rst were run once outside CI and met every row.
+The run took longer than the 30 minutes that CI aims at. Each function run took 22 to 28 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the 85 states runs took 116 s each. The CPU time of both benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. The crossed corners of doc/crossed_corners.rst were run once outside CI and met every row. The power-up bench found no corner settled 64 ns after the supply ramp, so no power-up time is given yet (signoff/pending, doc/failures.rst).
 
 ## Set-up
 
