@@ -403,7 +403,7 @@ The powerup bench (benches/powerup.sp, ``make powerup``) starts with every node 
      - -20.4 dBV, falling from -13.2 dBV at 43 ns
      - -0.39
 
-fast_hot was not run to its end. The output stays off while the 100 uA of iref charges the 4 pF compensation capacitor on the iref pin and the bias line charges the decoupled load feeds (doc/failures.rst, section Slow power-up). The power-up time is therefore only known to exceed 64 ns at every corner that was run.
+fast_hot was not run to its end. The output stays off while the 100 uA of iref charges the 4 pF compensation capacitor on the iref pin and the bias line charges the decoupled load feeds (doc/failures.rst, section Slow power-up). A 128 ns run at slow_cold settled by the post's rule at 97.9 ns, but 7.9 dB below the level that the compression drive gives in the other benches, so its 4 ps steps are suspect and the figure is not given. The power-up time is therefore only known to exceed 51 ns, the latest turn-on seen.
 
 State logic timing
 ------------------

@@ -192,6 +192,6 @@ Slow power-up
 Symptom
    After a 1 ns supply ramp with reset asserted and the LO at the compression drive, the output stayed off for 32 ns (fast_cold) to 51 ns (slow_cold), rose to a peak, and at typical and fast_cold then fell again by up to 7 dB by 64 ns, so no corner had settled within 0.5 dB at 64 ns (powerup bench, make powerup, extracted vga).
 Cause
-   The 100 uA of iref first charges the 4 pF compensation capacitor of the bias loop on the iref pin (0.15 V at 3 ns), and the bias line then charges the decoupled load feeds. The fall after the peak was not traced to a node.
+   The 100 uA of iref first charges the 4 pF compensation capacitor of the bias loop on the iref pin (0.15 V at 3 ns), and the bias line then charges the decoupled load feeds. The fall after the peak was not traced to a node. A 128 ns run at slow_cold (same bench, 4 ps gear steps) settled by the post's rule at 97.9 ns, but at -16.9 dBm, 7.9 dB below the -9 dBm that the compression drive gives with the operating point of the other benches. Gear steps of 2 ps already read the small-drive gain of the compress bench 2.1 dB low, and the steps grow to their 4 ps limit as the circuit settles, so the fall may be numerical. Not checked against a finer run.
 Fix
-   None yet. The power-up bench runs longer, and the datasheet gives what it shows.
+   None yet. The datasheet gives no power-up time.
