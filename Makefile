@@ -161,6 +161,6 @@ MODEL_RUN = signoff sim signoff/denvmod.toml model --corner typical --samples 0 
 pattern: logic layout table
 	$(MODEL_RUN)
 	$(call record_run,build/datasheet/model,$(MODEL_RUN),model on the extracted vga)
-	$(PYTHON) -m denvmod.array_plot --model build/datasheet/model --out doc
+	$(PYTHON) -m denvmod.plots --model build/datasheet/model --out doc
 
 .PHONY: pattern crossed

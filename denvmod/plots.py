@@ -12,7 +12,7 @@ from matplotlib import colormaps
 from matplotlib.figure import Figure
 from PIL import Image
 
-from denvmod import measure, states
+from denvmod import measure, model, states
 
 FREQUENCY_HZ = 24.125e9
 BAND_HZ = (24.0e9, 24.25e9)
@@ -20,6 +20,8 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "denvmod.limits.to
 MISMATCH_LIMIT_DEG = 6.0
 DPI = 100
 COLOURS = 256
+# progressive steps of -90 to +90 deg, beams from -30 to +30 deg
+ARRAY_STEPS = (12, 14, 0, 2, 4)
 
 
 class PlotError(RuntimeError):
@@ -240,14 +242,55 @@ def plot_mismatch(out, target_folder):
     return [path]
 
 
+def model_s21(out, corner="typical", frequency=FREQUENCY_HZ):
+    """S21 of the 16 states at one frequency from the block results of a model run."""
+    folder = run_folders(out, "model") / corner
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no model run at {corner}")
+    gains_i, gains_q = model.read_vga(folder / "model_vga")
+    ppf_i, ppf_q = model.read_ppf(folder / "model_ppf")
+    driver = model.read_driver(folder / "model_driver")
+    s21 = model.outputs(gains_i, gains_q, ppf_i, ppf_q, driver)
+    index = int(np.argmin(np.abs(np.asarray(model.FREQUENCIES_HZ) - frequency)))
+    return s21[:, index]
+
+
+def plot_array(out, target_folder, corner="typical"):
+    run = origin(out)
+    elements = model.element_gains(model_s21(out, corner))
+    ideal = model.ideal_elements()
+    angles = np.linspace(-90, 90, 1441)
+    figure = Figure(figsize=(7.2, 4.4))
+    axis = figure.subplots()
+    colours = colormaps["tab10"].colors
+    for colour, step in zip(colours, ARRAY_STEPS):
+        shift = (step if step < 8 else step - 16) * model.STEP_DEG
+        axis.plot(angles, model.pattern(ideal, step, angles), color=colour, lw=0.8, ls="--")
+        axis.plot(angles, model.pattern(elements, step, angles), color=colour, lw=1.2,
+                  label=f"step {shift:+g} deg")
+    axis.set_ylim(-40, 1)
+    axis.set_xlim(-90, 90)
+    axis.set_xlabel("angle from broadside (deg)")
+    axis.set_ylabel("array factor against the ideal peak (dB)")
+    axis.set_title(f"Four elements at half a wavelength, model at {corner}, 24.125 GHz (dashed: ideal)", fontsize=10)
+    axis.legend(fontsize=8, loc="lower center", ncol=len(ARRAY_STEPS))
+    axis.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, run)
+    path = Path(target_folder) / "array_factor.png"
+    save(figure, path)
+    return [path]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", help="output folder of the sweep run (phase and gain against frequency)")
     parser.add_argument("--states", help="output folder of the states run at every corner (constellations)")
     parser.add_argument("--mismatch", help="output folder of a mismatch run of the states bench (histogram)")
+    parser.add_argument("--model", help="output folder of a model run at typical (array-factor patterns)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
-    if not (arguments.sweep or arguments.states or arguments.mismatch):
+    if not (arguments.sweep or arguments.states or arguments.mismatch or arguments.model):
         parser.error("give at least one run folder")
     written = []
     try:
@@ -257,7 +300,9 @@ def main(argv=None):
             written += plot_constellation(arguments.states, arguments.out)
         if arguments.mismatch:
             written += plot_mismatch(arguments.mismatch, arguments.out)
-    except (PlotError, measure.MeasurementError, OSError) as error:
+        if arguments.model:
+            written += plot_array(arguments.model, arguments.out)
+    except (PlotError, model.ModelError, measure.MeasurementError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     for path in written:

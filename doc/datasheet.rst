@@ -428,7 +428,7 @@ The router left 0 violations. The logic testbench found 0 failures on the RTL an
 Curves
 ------
 
-The curves are drawn by denvmod/plots.py (``make plots``) and denvmod/array_plot.py (``make pattern``) from the runs that each names in its footer, on the extracted vga.
+The curves are drawn by denvmod/plots.py (``make plots`` and ``make pattern``) from the runs that each names in its footer, on the extracted vga.
 
 .. image:: states_phase.png
 
