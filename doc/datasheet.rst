@@ -69,7 +69,7 @@ Pins
      - CMOS, vdd, 6 fF each
      - steering lines; bit 0 is the 1-unit group, bit 1 the 4-unit group and bit 2 the 8-unit group
 
-load and state must be valid 0.4 ns after the rising clock edge and held until the next one, which the flow of steer_ctrl times at its slow and fast library corners with a 5% derate (doc/logic.rst). At a rising edge with load high the lines of the new state rise, and at the following falling edge the lines of the old state fall. Each group therefore always has a conducting cascode, and the transconductors never saturate. After rst_n is released, the third rising edge is the first that can load a state.
+load and state change 0.4 ns after a rising clock edge and then hold until 0.4 ns after the next one. That is the input delay with which the flow of steer_ctrl times them at its slow and fast library corners with a 5% derate (doc/logic.rst). At a rising edge with load high the lines of the new state rise, and at the following falling edge the lines of the old state fall. Each group therefore always has a conducting cascode, and the transconductors never saturate. After rst_n is released, the third rising edge is the first that can load a state.
 
 State table
 -----------
