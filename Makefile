@@ -1,12 +1,12 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STDCELL_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES = states stability compress power common_mode bias_loop model logic flow function
+BENCHES = states stability compress power common_mode bias_loop startup model logic flow function
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
 .PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic \
-	powerup curves plots
+	powerup curves plots iref function_fine
 
 all: build typical
 
@@ -114,12 +114,29 @@ COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD 
 record_run = printf 'commit %s\ncommand %s\nview %s\n' '$(COMMIT)' '$(2)' '$(3)' > $(1)/origin.txt
 
 POWERUP_RUN = signoff sim benches/datasheet.toml powerup --samples 0 -j $(JOBS) --out build/datasheet/powerup
+IREF_RUN = signoff sim benches/datasheet.toml states --corner typical,slow_hot --at iref=90u,100u,110u --samples 0 -j $(JOBS) --out build/datasheet/iref
+FINE_RUN = signoff sim benches/datasheet.toml function_fine --corner typical,slow_hot --samples 0 -j $(JOBS) --out build/datasheet/function_fine
 SWEEP_RUN = signoff sim benches/datasheet.toml sweep --corner typical,slow_hot --samples 0 -j $(JOBS) --out build/datasheet/sweep
 STATES_RUN = signoff sim benches/datasheet.toml states --samples 0 -j $(JOBS) --out build/datasheet/states
 
 powerup: logic layout
 	$(POWERUP_RUN)
 	$(call record_run,build/datasheet/powerup,$(POWERUP_RUN),extracted vga)
+
+# gain against iref at typical and slow_hot
+iref: logic layout
+	$(IREF_RUN)
+	$(call record_run,build/datasheet/iref,$(IREF_RUN),extracted vga)
+
+# the function bench at 2 ps trapezoidal steps, which resolve the phase drift after each load
+build/fine/function.sp: benches/function.sp
+	mkdir -p build/fine
+	sed -e 's/^tran 5p /tran 2p /' $< > $@
+	grep -q '^tran 2p ' $@
+
+function_fine: logic layout build/fine/function.sp
+	$(FINE_RUN)
+	$(call record_run,build/datasheet/function_fine,$(FINE_RUN),extracted vga)
 
 curves: logic layout
 	$(SWEEP_RUN)

@@ -1,6 +1,7 @@
-* both vgas, their coils, the sum tank, the driver and the mixer load, as in denvmod_core,
-* with the bias network and the steering buffers of the harness; a deck adds the vga inputs
-* i_p i_n q_p q_n and keeps node names sum_p sum_n out_p out_n
+* both vgas, the driver and the loads of denvmod_core, the mixer load, the bias network and the
+* steering buffers of the harness; a deck adds the vga inputs i_p i_n q_p q_n and keeps node
+* names sum_p sum_n out_p out_n
+.include cells/denvmod.spice
 
 vdd vdd 0 {vdd}
 
@@ -11,37 +12,12 @@ xmirror_out iref mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 xbias iref vb_vga vb_drv vdd 0 bias
 
 * vgas
-xvga_i i_p i_n sum_p sum_n col_ia col_ib i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 vdd 0 vga
-xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd 0 vga
+xvga_i i_p i_n sum_p sum_n col_ia col_ib i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 sum_ct vdd 0 vga
+xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 sum_ct vdd 0 vga
 
-* collector resonators
-lcol_ia col_ia lcol_i1 210p
-rcol_i lcol_i1 lcol_i2 5.305
-lcol_ib lcol_i2 col_ib 210p
-lcol_qa col_qa lcol_q1 210p
-rcol_q lcol_q1 lcol_q2 5.305
-lcol_qb lcol_q2 col_qb 210p
-
-* sum tank on its damped centre tap
-ls_p sum_p ls_p1 72p
-rs_p ls_p1 sum_ct 0.909
-ls_n sum_n ls_n1 72p
-rs_n ls_n1 sum_ct 0.909
-rs_ct sum_ct vdd 10
+xloads sum_p sum_n sum_ct out_p out_n col_ia col_ib col_qa col_qb vdd 0 denvmod_loads
 
 xdrv sum_p sum_n out_p out_n vb_drv 0 driver
-
-* driver tank
-ld_p out_p ld_p1 145p
-rd_p ld_p1 vdd 1.83
-ld_n out_n ld_n1 145p
-rd_n ld_n1 vdd 1.83
-
-* wire loads
-cw_sum_p sum_p 0 10f
-cw_sum_n sum_n 0 10f
-cw_out_p out_p 0 10f
-cw_out_n out_n 0 10f
 
 * mixer lo port
 rmixer out_p out_n 100

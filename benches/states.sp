@@ -28,13 +28,17 @@ while $k < 16
   end
 
   op
-  * every conducting npn13G2 has its emitter on vss, and the driver's neutralising copies sit
-  * with emitter and base at vss through rppd, collector on out_p or out_n
+  * every conducting npn13G2 but the widlar has its emitter on vss, and the driver's neutralising
+  * copies sit with emitter and base at vss through rppd, collector on out_p or out_n
   let vce = v(iref)
   foreach node xdut.xcore.col_ia xdut.xcore.col_ib xdut.xcore.col_qa xdut.xcore.col_qb out_p out_n
     if v($node) < vce
       let vce = v($node)
     end
+  end
+  let widlar_vce = v(xdut.xbias.xcore.ptat) - v(xdut.xbias.xcore.wemit)
+  if widlar_vce < vce
+    let vce = widlar_vce
   end
   if vce < $vce_min
     set vce_min = "$&vce"
@@ -42,6 +46,8 @@ while $k < 16
   if $k = 0
     let pin_voltage = v(iref)
     set iref_pin = "$&pin_voltage"
+    let supply_current = -1e3 * i(vdd)
+    set supply_ma = "$&supply_current"
   end
 
   sp lin 3 24.0e9 24.25e9 0
@@ -56,5 +62,6 @@ end
 
 echo "vce_min_v = $vce_min"
 echo "iref_pin_v = $iref_pin"
+echo "supply_ma = $supply_ma"
 .endc
 .end

@@ -24,12 +24,14 @@ rlo_n lo_n in_n {rsource}
 
 * vga under test
 vcore vdd vdd_core 0
-x1 in_p in_n sum_p sum_n col1_a col1_b s_pos0 s_pos1 s_pos2 s_neg0 s_neg1 s_neg2 s_dump0 s_dump1 s_dump2 vdd_core 0 vga
+x1 in_p in_n sum_p sum_n col1_a col1_b s_pos0 s_pos1 s_pos2 s_neg0 s_neg1 s_neg2 s_dump0 s_dump1 s_dump2 vdd_tank vdd_core 0 vga
 
 * second vga sharing the tanks, dumping
+* its dump current is taken out of vtank again by vquiet, so vga_current_ma stays that of x1
 rquiet_p bias quiet_p {rsource}
 rquiet_n bias quiet_n {rsource}
-x2 quiet_p quiet_n sum_p sum_n col2_a col2_b q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd 0 vga
+vquiet vdd_tank quiet_sink 0
+x2 quiet_p quiet_n sum_p sum_n col2_a col2_b q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 quiet_sink vdd 0 vga
 
 * collector resonators
 lcol1 col1_a col1_m {lcol}
@@ -41,7 +43,7 @@ rcol2 col2_m col2_b {rcol}
 iprobe_a 0 col1_a dc 0 ac 0
 iprobe_b 0 col1_b dc 0 ac 0 180
 
-* tanks and driver input
+* tanks on their centre tap, which takes the dump current, and driver input
 vtank vdd vdd_tank 0
 ltank_p vdd_tank tank_p {ltank}
 rtank_p tank_p sum_p {rtank}
@@ -83,7 +85,7 @@ xqbuf_dump2 q_dump2 vdd vdd 0 sg13g2_buf_2
 .control
 op
 let high = v(vdd)
-let tail = (i(vcore) + i(vtank)) * 1e3
+let tail = (i(vcore) + i(vtank) - i(vquiet)) * 1e3
 echo "vga_current_ma = $&tail"
 set analysis = $curplot
 setplot new

@@ -23,10 +23,10 @@ rlo_p lo_p in_p {rsource}
 rlo_n lo_n in_n {rsource}
 
 * vga under test and the second vga, dumping
-x1 in_p in_n sum_p sum_n col1_a col1_b s_pos0 s_pos1 s_pos2 s_neg0 s_neg1 s_neg2 s_dump0 s_dump1 s_dump2 vdd 0 vga
+x1 in_p in_n sum_p sum_n col1_a col1_b s_pos0 s_pos1 s_pos2 s_neg0 s_neg1 s_neg2 s_dump0 s_dump1 s_dump2 sum_ct vdd 0 vga
 rquiet_p bias quiet_p {rsource}
 rquiet_n bias quiet_n {rsource}
-x2 quiet_p quiet_n sum_p sum_n col2_a col2_b q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd 0 vga
+x2 quiet_p quiet_n sum_p sum_n col2_a col2_b q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 sum_ct vdd 0 vga
 
 * collector resonators
 lcol1 col1_a col1_m {lcol}
@@ -34,10 +34,11 @@ rcol1 col1_m col1_b {rcol}
 lcol2 col2_a col2_m {lcol}
 rcol2 col2_m col2_b {rcol}
 
-* sum tanks and driver input
-ltank_p vdd tank_p {ltank}
+* sum tanks on their centre tap, which takes the dump current, and driver input
+vtank vdd sum_ct 0
+ltank_p sum_ct tank_p {ltank}
 rtank_p tank_p sum_p {rtank}
-ltank_n vdd tank_n {ltank}
+ltank_n sum_ct tank_n {ltank}
 rtank_n tank_n sum_n {rtank}
 cdriver_p sum_p 0 60f
 cdriver_n sum_n 0 60f

@@ -24,8 +24,16 @@ rin_n lin_n1 vss 4.74
 
 xppf lo_p lo_n vb_vga i_p i_n q_p q_n vss ppf
 
-xvga_i i_p i_n sum_p sum_n col_ia col_ib i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 vdd vss vga
-xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 vdd vss vga
+xvga_i i_p i_n sum_p sum_n col_ia col_ib i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 sum_ct vdd vss vga
+xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2 sum_ct vdd vss vga
+
+xloads sum_p sum_n sum_ct out_p out_n col_ia col_ib col_qa col_qb vdd vss denvmod_loads
+
+xdrv sum_p sum_n out_p out_n vb_drv vss driver
+.ends denvmod_core
+
+* coils, tanks and wire loads of denvmod_core, also the load of the model's block decks
+.subckt denvmod_loads sum_p sum_n sum_ct out_p out_n col_ia col_ib col_qa col_qb vdd vss
 
 * collector resonators, q = 12
 * the cascode sources load each collector with about 145 fF, a pole near 12.5 GHz that cost
@@ -44,14 +52,12 @@ lcol_qb lcol_q2 col_qb 210p
 * sum tank, centre tap fed through a damping resistor
 * ls tuned with the collector coils on the extracted vga, ld from a sweep of the whole circuit at
 * typical with the neutralised driver (125 to 155 pH), q = 12. 10 ohm damps the common mode
-* (driver block bench) and drops 24 mV of vga current in state 0.
+* (driver block bench) and drops 48 mV at typical, the whole current of both vgas in every state.
 ls_p sum_p ls_p1 72p
 rs_p ls_p1 sum_ct 0.909
 ls_n sum_n ls_n1 72p
 rs_n ls_n1 sum_ct 0.909
 rs_ct sum_ct vdd 10
-
-xdrv sum_p sum_n out_p out_n vb_drv vss driver
 
 * driver tank, q = 12
 ld_p out_p ld_p1 145p
@@ -64,4 +70,4 @@ cw_sum_p sum_p vss 10f
 cw_sum_n sum_n vss 10f
 cw_out_p out_p vss 10f
 cw_out_n out_n vss 10f
-.ends denvmod_core
+.ends denvmod_loads

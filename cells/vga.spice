@@ -1,4 +1,5 @@
-.subckt vga in_p in_n out_p out_n col_a col_b pos0 pos1 pos2 neg0 neg1 neg2 dump0 dump1 dump2 vdd vss
+.subckt vga in_p in_n out_p out_n col_a col_b pos0 pos1 pos2 neg0 neg1 neg2 dump0 dump1 dump2 sink vdd vss
+* sink takes the dump drains, so the sum tank carries the same dc current in every state
 
 * transconductor a
 * nx=3 at the mirror density of 100 uA an emitter, 300 uA each
@@ -18,92 +19,92 @@ xqb4 col_b in_n vss vss npn13G2 Nx=3
 * collector stays above 0.39 V at 1.14 V. tt 27 C, vgs 0.65 V row: gm/id 9.5 /V, ft 21 GHz
 xma_pos1 out_p gate_pos0 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg1 out_n gate_neg0 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump1 vdd gate_dump0 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump1 sink gate_dump0 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cascodes a, group 1
 xma_pos2 out_p gate_pos1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg2 out_n gate_neg1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump2 vdd gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump2 sink gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos3 out_p gate_pos1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg3 out_n gate_neg1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump3 vdd gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump3 sink gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos4 out_p gate_pos1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg4 out_n gate_neg1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump4 vdd gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump4 sink gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos5 out_p gate_pos1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg5 out_n gate_neg1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump5 vdd gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump5 sink gate_dump1 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cascodes a, group 2
 xma_pos6 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg6 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump6 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump6 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos7 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg7 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump7 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump7 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos8 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg8 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump8 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump8 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos9 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg9 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump9 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump9 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos10 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg10 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump10 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump10 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos11 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg11 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump11 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump11 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos12 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg12 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump12 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump12 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_pos13 out_p gate_pos2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xma_neg13 out_n gate_neg2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xma_dump13 vdd gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xma_dump13 sink gate_dump2 col_a vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cascodes b, group 0
 xmb_pos1 out_n gate_pos0 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg1 out_p gate_neg0 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump1 vdd gate_dump0 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump1 sink gate_dump0 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cascodes b, group 1
 xmb_pos2 out_n gate_pos1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg2 out_p gate_neg1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump2 vdd gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump2 sink gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos3 out_n gate_pos1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg3 out_p gate_neg1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump3 vdd gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump3 sink gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos4 out_n gate_pos1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg4 out_p gate_neg1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump4 vdd gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump4 sink gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos5 out_n gate_pos1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg5 out_p gate_neg1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump5 vdd gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump5 sink gate_dump1 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cascodes b, group 2
 xmb_pos6 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg6 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump6 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump6 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos7 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg7 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump7 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump7 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos8 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg8 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump8 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump8 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos9 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg9 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump9 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump9 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos10 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg10 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump10 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump10 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos11 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg11 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump11 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump11 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos12 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg12 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump12 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump12 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_pos13 out_n gate_pos2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb_neg13 out_p gate_neg2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmb_dump13 vdd gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb_dump13 sink gate_dump2 col_b vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * output load replicas
 * a dumped unit leaves each output with one conducting cascode drain fewer, and the lost gate-drain

@@ -1,4 +1,4 @@
-"""Post step of the function bench: states in sector and recovery after each load."""
+"""Post step of the function bench: states in sector, recovery and phase settling after each load."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ STEP_DEG = 22.5
 SECTOR_DEG = 11.25
 AMPLITUDE_DB = 3.0
 SETTLED_CYCLES = 24
+SETTLE_DEG = 1.0
 
 
 def rising_edges(time, value, threshold):
@@ -49,8 +50,9 @@ def in_sector(phasor, reference, state):
 
 
 def per_state(wave, supply):
-    """One row a load: state, load time, settled phase error and level, recovery time, and the
-    phase change from the first to the second half of the settled window (drift)."""
+    """One row a load: state, load time, settled phase error and level, recovery time, the
+    phase change from the first to the second half of the settled window (drift), and the time
+    until the phase stays within SETTLE_DEG of the settled phase."""
     time, out = wave["time"], wave["out_diff"]
     schedule = loads(wave, supply)
     if not schedule or schedule[0][1] != 0:
@@ -73,15 +75,19 @@ def per_state(wave, supply):
     for (start, state), end, phasor, moved in zip(schedule, ends, settled, drift):
         first = np.ceil(start * FREQUENCY_HZ) / FREQUENCY_HZ
         last_out = start
+        last_off = start
         cycle = first
         while cycle + 1 / FREQUENCY_HZ <= end:
-            if not in_sector(tone.tone(time, out, FREQUENCY_HZ, cycle, 1), reference, state):
+            now = tone.tone(time, out, FREQUENCY_HZ, cycle, 1)
+            if not in_sector(now, reference, state):
                 last_out = cycle + 1 / FREQUENCY_HZ
+            if abs(np.degrees(np.angle(now / phasor))) > SETTLE_DEG:
+                last_off = cycle + 1 / FREQUENCY_HZ
             cycle += 1 / FREQUENCY_HZ
         error, level = deviation(phasor, reference, state)
         rows.append({"state": state, "load_ns": start * 1e9, "phase_err_deg": error, "level_db": level,
                      "drift_deg": moved, "in_sector": int(in_sector(phasor, reference, state)),
-                     "recovery_ns": (last_out - start) * 1e9})
+                     "recovery_ns": (last_out - start) * 1e9, "phase_settle_ns": (last_off - start) * 1e9})
     return rows
 
 
@@ -89,6 +95,7 @@ def summary(rows):
     return {"states_loaded": len({row["state"] for row in rows}),
             "states_in_sector": len({row["state"] for row in rows if row["in_sector"]}),
             "recovery_ns": max(row["recovery_ns"] for row in rows),
+            "phase_settle_ns": max(row["phase_settle_ns"] for row in rows),
             "phase_drift_deg": max(abs(row["drift_deg"]) for row in rows)}
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. Every case that held is listed here with its fix and with the test or run that now covers it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and was given to a reviewer who had no part in it, with short runs of its own at the corners named, which gave cases H1 to H4. Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -112,4 +112,68 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - low
      - The comment was corrected. The coil must carry 0.15 mA of DC.
      - mismatch_yield row
-
+   * - F1
+     - Among 40 mismatch samples at typical process, 85 C and 1.14 V the least gain was 0.03 dB, and at slow_hot 4 of 40 samples fell below 0 dB. The supply current spread with a sigma of 8% and followed the gain (r = 0.98), because every current was mirrored from one npn13G2 instance.
+     - high
+     - The reference is eight separate instances at the loads' current density, and a PTAT share raises the current at 85 C (cases G1 and G5).
+     - gain_mismatch row (least gain of every sample at least 1 dB, typical, 1.14 V, -40 C and 85 C), supply_spread row (sigma over mean of the supply current at most 4% on the same samples), gain row at every corner; gain against iref in the datasheet (make iref)
+   * - F2
+     - At fast_cold the drive that slow_hot needs for -9 dBm out gives +1.7 dBm, and 0 dBm of available LO gives 57.6 mA of supply and 2.65 V on a driver collector, because the driver's mean current rises with drive.
+     - high
+     - Not fixed yet. The driver keeps its grounded emitters, and an absolute maximum LO input and an LO window are to be given in the datasheet (case G2).
+     - to be covered by an overdrive bench at every corner and a large-signal states run over LO input (signoff/pending, lo_window)
+   * - F3
+     - The power-up bench read the output 7.9 dB low, because gear steps of 4 ps damp the Q = 12 tanks.
+     - medium
+     - The bias start-up is judged with the LO off against the operating point (startup bench). The output level after power-up is not yet judged at fine steps.
+     - bias_startup row at every corner; the power-up time stays open (signoff/pending, powerup)
+   * - F4
+     - After a load from state 12 to state 1 at slow_hot the phase moved 1.0 deg and the level 0.42 dB between 2.2 and 9.7 ns after the load, because the DC current of the sum tank centre tap changed with the number of units not dumped.
+     - low
+     - The dump drains of both vgas are returned to the sum tank centre tap, so it carries the same DC current in every state (4.77 mA at typical). On the analog circuit alone, the same load at slow_hot settled within 1 deg in 0.74 ns and within 0.3 deg in 1.90 ns, against 2.64 and 5.21 ns before. The rest is a 12 mV dip of the centre tap while the lines switch, which reaches vb_drv.
+     - phase_settle_ns and phase_drift_deg of the function bench, run at 2 ps trapezoidal steps at typical and slow_hot (make function_fine); their row comes with the co-simulated function bench (signoff/pending, phase_drift)
+   * - G1
+     - A delta-V_BE current over rppd scales as T/R, and rppd sits at wcs at both slow corners, so a full PTAT share gains only about 1 dB at slow_hot and takes 4.6 dB from slow_cold.
+     - medium
+     - The PTAT share is 0.88 of the reference current, budgeted with the rppd corner, and the nominal current is about 4% higher. The load current runs from 78 uA an emitter at slow_cold to 135 uA at fast_hot.
+     - gain row at every corner, supply_power row; least gain at slow_hot and the spread over the corners in the README
+   * - G2
+     - A degenerated driver breaks the grounded-emitter driver, a plain current feed follows beta (0.56 to 1.86 times over the hbt corner), and a base feed with a time constant of tens of ns would let the compress bench read an unsettled gain.
+     - high
+     - The driver keeps its grounded emitters and its base feed. A bias that holds its mean current under drive is left to the overdrive work.
+     - compress row with its settling check; the overdrive bench to come (signoff/pending, lo_window)
+   * - G3
+     - The vga bases see about 4 kohm of feed against an r_pi of 20 to 35 kohm, so the vga expands under drive too, and the absolute maximum LO input lies near -6 dBm.
+     - medium
+     - Not fixed yet. Device voltages are to be checked at the absolute maximum at every corner.
+     - the overdrive bench and its rows to come (signoff/pending, lo_window)
+   * - G4
+     - Co-simulating the logic saves less than its share if the accuracy goal needs 1 ps gear steps, and new benches add to a CI that took 26.6 min.
+     - medium
+     - Each new bench is short (the startup bench takes 25 to 32 CPU-s a corner), and the new mismatch rows read the runs of the mismatch row. The co-simulated function bench comes with the 5-bit state table.
+     - CI wall time in the README; function_cpu_time and function_accuracy on signoff/pending
+   * - G5
+     - The bias loop forces the reference current to equal iref, so a reference at another density than the loads carries a different emitter-resistance drop, and four instances still leave about 4.5% of supply sigma.
+     - low
+     - Eight instances at the loads' density (about 104 uA an emitter), so no density difference is left to compensate. The extra reference current is the PTAT share.
+     - gain_mismatch and supply_spread rows
+   * - H1
+     - With the Widlar at 2.2 V_T across its resistor, the supply sigma over the 40 samples at -40 C was 4.45%, because the PTAT share feeds back through the Widlar's base and multiplies every mismatch of the reference by about 1.4.
+     - high
+     - The Widlar runs at 4 V_T (24 emitters at a 55th of the reference density, current mirrored 16 times), which cuts the factor to 1.21. The supply sigma is 3.9% at -40 C and 3.4% at 85 C.
+     - supply_spread row
+   * - H2
+     - The PTAT share mirrored into the reference makes the bias self-biased. With iref at 0 it still holds about 80% of its current, and from 0 V it stays in its zero state.
+     - medium
+     - iref takes the bias out of its zero state at every corner. A start-up bench ramps the supply from 0 V and checks that the bias reaches its operating point.
+     - bias_startup row at every corner (51 to 83 ns); a startup run at slow_cold with iref at 0 stayed in the zero state, and its post step failed
+   * - H3
+     - The load current is now set mostly by the PTAT share over rppd, so a 10% change of iref moves the supply current by only 1.6%, while the rppd corner moves it by -7.3% (wcs) and +8.8% (bcs) at typical.
+     - low
+     - The datasheet gives the gain against iref and says that the rppd corner sets the current. No row fails, because wcs comes with both slow corners.
+     - datasheet, section Application notes; gain row at every corner
+   * - H4
+     - The least gain spans 7.45 dB over the corners against the 7 dB aimed at, because the load current rises to 135 uA an emitter at fast_hot.
+     - low
+     - Not fixed. The spread is reported.
+     - README results; signoff/pending, gain_spread

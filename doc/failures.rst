@@ -195,3 +195,24 @@ Cause
    The 100 uA of iref first charges the 4 pF compensation capacitor of the bias loop on the iref pin (0.15 V at 3 ns), and the bias line then charges the decoupled load feeds. The fall after the peak was not traced to a node. A 128 ns run at slow_cold (same bench, 4 ps gear steps) settled by the post's rule at 97.9 ns, but at -16.9 dBm, 7.9 dB below the -9 dBm that the compression drive gives with the operating point of the other benches. Gear steps of 2 ps already read the small-drive gain of the compress bench 2.1 dB low, and the steps grow to their 4 ps limit as the circuit settles, so the fall may be numerical. Not checked against a finer run.
 Fix
    None yet. The datasheet gives no power-up time.
+
+Phase settling lost in step-size kicks
+--------------------------------------
+Symptom
+   With the dump drains returned to the sum tank centre tap, the function bench at typical (5 ps trapezoidal steps, reltol 1e-3) gave a phase_settle_ns of 2.92 to 2.97 ns for 15 of its 16 loads, nearly the whole 3 ns slot, and 2.95 ns even for state 0, which the logic does not change. The cycle-by-cycle phase jumps by 3 to 5 deg at every corner of the clock, load and state sources and relaxes within about 0.4 ns.
+Cause
+   The time step, not the circuit. ngspice cuts the step at every corner of a PWL source, and trapezoidal steps of 5 ps shift the resonance of the Q = 12 tanks by a few per cent, so every step cut retunes them for a few cycles. On the analog circuit alone with static steering pins, a PWL source that drives nothing but a 1 kohm resistor kicked the output by 5.3 deg and 0.19 dB in the same way. Two such corners fall inside each state's settled window, so the settled phase itself sits about 1.8 deg from the quiet phase between them, and phase_drift_deg carries the same error. The last load, after which no source moves, settled within 1 deg in 2.02 ns.
+Fix
+   None in the bench yet. The function bench prints phase_settle_ns and writes it for each state in function_states.csv, and the figure is to be read from a run at fine steps. The settling of the dump return itself was judged on the analog circuit alone (states netlist, a load from state 12 to state 1 at slow_hot, 5 ps trapezoidal steps at reltol 1e-4): the phase came within 1 deg of its final value 0.74 ns after the load and within 0.3 deg after 1.90 ns, against 2.64 and 5.21 ns with the dump drains on vdd.
+
+Supply spread of the PTAT reference above 4%
+--------------------------------------------
+Symptom
+   With the reference built of eight instances and a PTAT share from a Widlar at 2.2 V_T across its resistor, the supply current over the 40 mismatch samples at typical, 1.14 V and -40 C spread with a sigma of 4.45% of its mean, against 4%. The least gain at slow_hot had risen to 3.27 dB and the supply power at typical to 15.6 mW.
+Cause
+   The Widlar takes its base from the reference, so a reference that runs high raises the PTAT share, which raises the reference current further. With a share of 0.88 and 2.2 V_T this positive feedback multiplies every mismatch of the reference by 1 / (1 - 0.88 / 3.2), about 1.4. The eight reference instances alone would give about 3.1%.
+Attempts
+   A Widlar resistor of four times the area, a mirror of four times the gate area and a Widlar of eight single-emitter instances, alone or together, gave 4.42% to 4.63% with the loop factor unchanged, so the mismatch of the Widlar and the mirror was not the cause. Sixteen reference instances with a sixteen-fold mirror gave 5.0%. A Widlar of 32 emitters at 3.6 V_T gave 4.10%. The run-to-run spread of a 40-sample sigma is about 11%, so a driver split into twelve instances (4.64%) was not judged apart from the draw. All were op-only runs of the whole macro with the same seeds.
+Fix
+   The Widlar runs at 4 V_T, 24 emitters at a 55th of the reference density, with its 46 uA mirrored 16 times, which cuts the loop factor to 1.21. The sigma is 3.9% at -40 C and 3.4% at 85 C, the least gain at slow_hot 3.24 dB and the supply power at typical 15.6 mW (power bench).
+

@@ -14,7 +14,7 @@ From the 16 outputs the model takes the RMS phase error and the RMS gain error e
 Inputs
 ------
 
-Every block deck runs on the netlists that signoff gives for the corner, so the vga is the extracted one. benches/model_chain.spice holds what the vga, ppf and driver decks share: both vgas with their collector resonators, the sum tank on its damped centre tap, the driver with its tank and the mixer load (100 ohm with 60 fF), the bias network on a PMOS mirror and the steering buffers. The coil, tank and load values are those of denvmod_core and must follow it.
+Every block deck runs on the netlists that signoff gives for the corner, so the vga is the extracted one. benches/model_chain.spice holds what the vga, ppf and driver decks share: both vgas with their collector resonators, the sum tank on its damped centre tap, the driver with its tank and the mixer load (100 ohm with 60 fF), the bias network on a PMOS mirror and the steering buffers. It takes the coils, the tanks and their wire loads from denvmod_loads in cells/denvmod.spice, the same subcircuit that denvmod_core holds, so a retune reaches both.
 
 .. list-table::
    :header-rows: 1

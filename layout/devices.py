@@ -102,8 +102,8 @@ class Design:
                     raise ValueError(f"{device.name}: neither drain nor source on a collector")
                 cols.add(col)
                 other = source if col == drain else drain
-                if role == "dump" and other != "vdd":
-                    raise ValueError(f"{device.name}: dump cascode not on vdd")
+                if role == "dump" and other != "sink":
+                    raise ValueError(f"{device.name}: dump cascode not on sink")
                 outs.add((role, other))
                 if not gate.startswith(f"gate_{role}"):
                     raise ValueError(f"{device.name}: gate {gate} is not a {role} line")

@@ -187,7 +187,8 @@ y = STACK_Y
 for role in stack:
     device_y[role] = y
     y += height[role] + GAP
-VDD_Y = device_y["dump"] + height["dump"] / 2
+# vdd over the line drivers and the dump return over the dump cascodes share one Metal3 track
+RAIL_Y = device_y["dump"] + height["dump"] / 2
 # the two output tracks lie at the ends of the output straps, over the replica load and the neg cascode
 TRACK_Y = [device_y["load"] + height["load"] / 2, device_y["neg"] + 0.15]
 gate_nets = [f"gate_{role}{group}" for role in ROLES for group in range(len(design.lines))]
@@ -236,8 +237,9 @@ for line in line_order:
             via2(middle, GATE_Y[f"gate_{line}"])
             # vdd from the well tap strip up to the vdd trunk, between slices
             via1(x + 1.2, TAP_N + 0.5, m1=(0.29, 0.29), m2=(0.2, 0.29))
-            box(M2, x + 1.1, min(TAP_N + 0.5, VDD_Y), x + 1.3, max(TAP_N + 0.5, VDD_Y))
-            via2(x + 1.2, VDD_Y)
+            box(M2, x + 1.1, min(TAP_N + 0.5, RAIL_Y), x + 1.3, max(TAP_N + 0.5, RAIL_Y))
+            via2(x + 1.2, RAIL_Y)
+            taps.setdefault("vdd", []).append(x + 1.2)
     driver_x += 3.1
 driver_right = driver_x - 1.5 + 0.81
 well_right = tap_strip("ntap1", 0.0, driver_right + 1.0, TAP_N)
@@ -324,7 +326,8 @@ def unit_column(xc, side, unit, out_y):
     x = xc + STRAP_X["dump"]
     dump = devices["dump"]
     box(M2, x - 0.1, middle(dump, 0) - 0.145, x + 0.1, middle(dump, len(dump.stripes) - 1) + 0.145)
-    via2(x, VDD_Y)
+    via2(x, RAIL_Y)
+    taps.setdefault(design.side_out[side]["dump"], []).append(x)
     for role in ROLES:
         yc = devices[role].y + height[role] / 2
         box(M2, xc + GATE_X[role] - 0.1, yc - 0.145, xc + GATE_X[role] + 0.1, TOP_Y + 0.15)
@@ -362,7 +365,7 @@ per_side = {col: [n for n in design.npns if n.nodes[0] == col] for col in design
 half = len(design.npns) // 2
 first = ("ab" * half)[:half] if half % 2 else ("abba" * half)[:half]
 order = first + first[::-1].translate(str.maketrans("ab", "ba"))
-# collector stubs fall midway between a unit's vdd strap and the next unit's collector strap, which share their height
+# collector stubs fall midway between a unit's dump strap and the next unit's collector strap, which share their height
 NPN_PITCH = PITCH * math.ceil((nx1 - nx0 + 1.0) / PITCH)
 npn_columns = round(NPN_PITCH / PITCH)
 c_bar = max(shapes(npn_geometry, M1), key=lambda b: b[1][1])
@@ -440,8 +443,12 @@ for net, y in COL_Y.items():
 for net, y in IN_Y.items():
     box(M3, npn_left + nx0 - 0.5, y - 0.15, npn_left + nx0 + NPN_PITCH * len(order), y + 0.15)
     label(M3, net, npn_left + nx0 - 0.5, y - 0.15, npn_left + nx0, y + 0.15)
-box(M3, 0.5, VDD_Y - 0.15, ARRAY_RIGHT, VDD_Y + 0.15)
-label(M3, "vdd", 0.5, VDD_Y - 0.15, 1.0, VDD_Y + 0.15)
+box(M3, 0.5, RAIL_Y - 0.15, max(taps["vdd"]) + 0.2, RAIL_Y + 0.15)
+label(M3, "vdd", 0.5, RAIL_Y - 0.15, 1.0, RAIL_Y + 0.15)
+sink = design.side_out[design.sides[0]]["dump"]
+left = min(taps[sink]) - 0.7
+box(M3, left, RAIL_Y - 0.15, max(taps[sink]) + 0.2, RAIL_Y + 0.15)
+label(M3, sink, left, RAIL_Y - 0.15, left + 0.5, RAIL_Y + 0.15)
 # out_n jogs on Metal5 at the swap, out_p dips to Metal4 to pass under it
 upper, lower = TRACK_Y
 start = min(taps["out_p"] + taps["out_n"]) - 0.2

@@ -8,7 +8,7 @@ SUPPLY = 1.2
 ORDER = [0, 8, 4, 12, 1, 9, 5, 13, 2, 10, 6, 14, 3, 11, 7, 15]
 
 
-def burst(phase_error=None, level_db=None, late=None, direction=1, order=ORDER, ramp=None):
+def burst(phase_error=None, level_db=None, late=None, direction=1, order=ORDER, ramp=None, settle=None):
     """Synthetic function-bench waveform: a load every 3 ns from 1 ns, 1 ps steps."""
     phase_error = phase_error or {}
     level_db = level_db or {}
@@ -28,6 +28,9 @@ def burst(phase_error=None, level_db=None, late=None, direction=1, order=ORDER, 
         amplitude = 0.2 * 10 ** (level_db.get(state, 0.0) / 20)
         # ramp[state] in deg/ns turns the phase through the slot
         turn = np.radians((ramp or {}).get(state, 0.0) * (time - start - 1.5e-9) * 1e9)
+        # settle[state] = (step in deg, time constant in s) of a phase that decays to its final value
+        step, constant = (settle or {}).get(state, (0.0, 1.0))
+        turn += np.radians(step * np.exp(-np.clip(time - start, 0, None) / constant))
         out[inside] = amplitude * np.cos(2 * np.pi * F * time[inside] + phase + turn[inside])
         if state in late:
             wrong = inside & (time < start + late[state])
@@ -97,10 +100,78 @@ def test_function_table_is_written(tmp_path):
     (tmp_path / "run.log").write_text(f"supply_v = {SUPPLY}\n")
     assert function.figures(tmp_path)["states_in_sector"] == 16
     lines = (tmp_path / "function_states.csv").read_text().splitlines()
-    assert lines[0] == "state,load_ns,phase_err_deg,level_db,drift_deg,in_sector,recovery_ns"
+    assert lines[0] == "state,load_ns,phase_err_deg,level_db,drift_deg,in_sector,recovery_ns,phase_settle_ns"
     assert len(lines) == 17
     row = next(line.split(",") for line in lines[1:] if line.startswith("6,"))
     assert float(row[2]) == pytest.approx(2.0, abs=0.1)
+
+
+def settling_ns(step_deg, constant_s):
+    return constant_s * np.log(abs(step_deg) / function.SETTLE_DEG) * 1e9
+
+
+@pytest.mark.parametrize("step", [20.0, -6.0])
+def test_phase_settle_known(step):
+    rows = function.per_state(burst(settle={9: (step, 0.3e-9)}), SUPPLY)
+    by_state = {row["state"]: row for row in rows}
+    # a cycle is 0.041 ns, and the first whole cycle starts up to one cycle after the load
+    assert by_state[9]["phase_settle_ns"] == pytest.approx(settling_ns(step, 0.3e-9), abs=0.06)
+    assert by_state[5]["phase_settle_ns"] < 0.05
+    assert function.summary(rows)["phase_settle_ns"] == pytest.approx(settling_ns(step, 0.3e-9), abs=0.06)
+
+
+def test_phase_settle_within_tolerance_is_zero():
+    rows = function.per_state(burst(settle={9: (0.8, 0.5e-9)}), SUPPLY)
+    assert function.summary(rows)["phase_settle_ns"] < 0.05
+
+
+@pytest.mark.parametrize("slow", [4, 6])
+def test_phase_settle_is_the_slowest_load(slow):
+    # state 4 is loaded before state 6, so the slow one comes first in one case and last in the other
+    fast = 10 - slow
+    rows = function.per_state(burst(settle={slow: (20.0, 0.4e-9), fast: (20.0, 0.15e-9)}), SUPPLY)
+    by_state = {row["state"]: row for row in rows}
+    assert by_state[fast]["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.15e-9), abs=0.06)
+    assert function.summary(rows)["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.4e-9), abs=0.06)
+
+
+def write_function_run(folder, wave):
+    names = ["time", "out_diff", "clock", "loading", "bit0", "bit1", "bit2", "bit3"]
+    data = np.column_stack([wave[name] for name in names])[::2]
+    with open(folder / "function.txt", "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+    (folder / "run.log").write_text(f"supply_v = {SUPPLY}\n")
+
+
+def test_phase_settle_in_the_table(tmp_path):
+    write_function_run(tmp_path, burst(settle={13: (20.0, 0.3e-9)}))
+    assert function.figures(tmp_path)["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.3e-9), abs=0.06)
+    lines = (tmp_path / "function_states.csv").read_text().splitlines()
+    row = next(line.split(",") for line in lines[1:] if line.startswith("13,"))
+    assert float(row[7]) == pytest.approx(settling_ns(20.0, 0.3e-9), abs=0.06)
+
+
+def test_function_missing_waveform_fails(tmp_path):
+    (tmp_path / "run.log").write_text(f"supply_v = {SUPPLY}\n")
+    with pytest.raises(tone.ToneError, match="unreadable waveform"):
+        function.figures(tmp_path)
+
+
+def test_function_garbled_waveform_fails(tmp_path):
+    wave = burst(settle={9: (20.0, 0.3e-9)})
+    wave["out_diff"][20000] = np.nan
+    write_function_run(tmp_path, wave)
+    with pytest.raises(tone.ToneError, match="not a number"):
+        function.figures(tmp_path)
+
+
+def test_function_cut_short_fails(tmp_path):
+    wave = burst()
+    keep = wave["time"] < 46.5e-9
+    write_function_run(tmp_path, {name: value[keep] for name, value in wave.items()})
+    with pytest.raises(tone.ToneError, match="too short"):
+        function.figures(tmp_path)
 
 
 def test_function_missing_column(tmp_path):

@@ -17,10 +17,10 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
 | Block | Source | Content |
 |---|---|---|
 | ppf | cells/ppf.spice | DC block, two staggered RC-CR stages in rsil and cap_cmim, stage 1 driven on its 0 and 180 deg inputs, bias fed from vb_vga |
-| vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, their collectors col_a and col_b brought out to a coil, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or vdd, output load replicas, local line drivers; drawn in common centroid by layout/vga.py (doc/vga_layout.rst) |
+| vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, their collectors col_a and col_b brought out to a coil, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or the dump return sink, output load replicas, local line drivers; drawn in common centroid by layout/vga.py (doc/vga_layout.rst) |
 | bias | cells/bias.spice | npn13G2 reference at iref, nmos sense and pmos line driver holding its collector at one V_GS |
 | driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair, neutralised by the collector-base junctions of cross-coupled npn13G2 copies held off |
-| denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin, the collector coils, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads |
+| denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin and denvmod_loads. denvmod_loads holds the collector coils, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads, and the model's block decks use it too. Both vgas return their dump current to the sum tank centre tap, so the tank carries the same DC current in every state |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
 
 The state table, the pin list and the figure definitions are those of the denvmod architecture (sections State table, Ports of the analog macro denvmod and Figures). The datasheet (doc/datasheet.rst) gives the pins with their levels and timing, the state table, the characteristics at every corner with their curves, and application notes.
