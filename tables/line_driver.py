@@ -20,7 +20,7 @@ COLUMNS = ["corner", "line", "units", "delay_rise_ps", "delay_fall_ps", "rise_10
 def line_netlist(line):
     """Every device and wire load of the cell that touches one steering line, with the rest mapped to bench nodes."""
     nodes = {line: "pin", f"mid_{line}": "mid", f"gate_{line}": "gate",
-             "col_a": "col", "col_b": "col", "out_p": "vdd", "out_n": "vdd", "vdd": "vdd", "vss": "0"}
+             "col_a": "col", "col_b": "col", "out_p": "vdd", "out_n": "vdd", "sink": "vdd", "vdd": "vdd", "vss": "0"}
     body = []
     for text in CELL.read_text().splitlines():
         fields = text.split()
