@@ -20,7 +20,9 @@ Block diagram
               +----vb_drv----------------------------|-------> driver bases
                                         [steer_ctrl] <-- clk rst_n load state[3:0]
 
-A two-stage RC-CR polyphase filter (ppf) splits the LO into I and Q. Each vga holds two grounded-emitter npn13G2 transconductors under 13 unit cascodes, grouped 1, 4 and 8. A state steers each group to the positive output, the negative output or the supply, so the I and Q weights take the values 0, 5, 9, 12 and 13 of either sign, while the transconductor current, the input impedance and the phase of every finger stay the same in every state. Both vgas add their currents in one pair of tanks, and a neutralised npn13G2 pair drives the mixer through its own tanks. All inductors are off-cell lumped coils with a Q of 12.
+A two-stage RC-CR polyphase filter (ppf) splits the LO into I and Q. Each vga holds two grounded-emitter npn13G2 transconductors under 13 unit cascodes, grouped 1, 4 and 8. A state steers each group to the positive output, the negative output or the dump line, so the I and Q weights take the values 0, 5, 9, 12 and 13 of either sign, while the transconductor current, the input impedance and the phase of every finger stay the same in every state. Both vgas add their currents in one pair of tanks, and a neutralised npn13G2 pair drives the mixer through its own tanks. All inductors are off-cell lumped coils with a Q of 12. The dump lines of both vgas return to the centre tap of the sum tank, so the tank carries the same DC current in every state.
+
+The bias network mirrors every current from a reference of eight npn13G2 instances at the loads' current density. iref supplies 0.12 of the reference current, and a Widlar stage on the reference base supplies the other 0.88 as a PTAT share over an rppd resistor, so the load current rises with temperature (about 78 uA an emitter at slow_cold to 135 uA at fast_hot) and holds the gain at 85 C.
 
 Pins
 ----
@@ -46,7 +48,7 @@ Pins
      - LO output into 100 ohm in parallel with 60 fF, differential
    * - iref
      - in
-     - 100 uA into the pin, pin at 0.42 to 0.53 V
+     - 100 uA into the pin, pin at 0.42 to 0.60 V
      - bias reference from a PMOS current source on vdd
    * - clk
      - in
@@ -210,7 +212,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run of commit c51ca20 on a clean clone (.ci/run). They hold over the five corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, resistor, capacitor and HBT corners wcs), and fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Least and greatest name their corner. The view says whether a figure comes from the transistors with the vga drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads (extracted), from the model (model), or from the gate-level logic (logic). Phase and gain figures are the worst of 24.0, 24.125 and 24.25 GHz, from S-parameters with 100 ohm references at both ports.
+The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run of commit 0554d94 on a clean clone (.ci/run). They hold over the five corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, resistor, capacitor and HBT corners wcs), and fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Least and greatest name their corner. The view says whether a figure comes from the transistors with the vga drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads (extracted), from the model (model), or from the gate-level logic (logic). Phase and gain figures are the worst of 24.0, 24.125 and 24.25 GHz, from S-parameters with 100 ohm references at both ports.
 
 .. list-table::
    :header-rows: 1
@@ -223,30 +225,30 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      - Limit
      - View
    * - RMS phase error over 16 states
-     - 0.94 (slow_hot)
-     - 1.02
-     - 1.18 (fast_hot)
+     - 0.93 (fast_cold)
+     - 0.99
+     - 1.16 (fast_hot)
      - deg
      - at most 4
      - extracted
    * - RMS gain error over 16 states
-     - 0.19 (fast_cold)
+     - 0.18 (fast_cold)
      - 0.21
-     - 0.22 (fast_hot)
+     - 0.23 (fast_hot)
      - dB
      - at most 0.8
      - extracted
    * - Least gain over states and band
-     - 1.74 (slow_hot)
-     - 6.73
-     - 11.67 (fast_cold)
+     - 3.25 (slow_hot)
+     - 7.68
+     - 10.98 (fast_cold)
      - dB
      - at least 0
      - extracted
    * - Small-signal gain, state 0, 24.125 GHz
-     - 2.47 (slow_hot)
-     - 7.19
-     - 12.67 (fast_cold)
+     - 3.99 (slow_hot)
+     - 8.11
+     - 11.97 (fast_cold)
      - dB
      -
      - extracted
@@ -258,51 +260,51 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      - at most -10
      - extracted
    * - Gain drop at -9 dBm output, state 0
-     - 0.05 (slow_cold)
-     - 0.08
-     - 0.13 (slow_hot)
+     - 0.04 (fast_cold)
+     - 0.06
+     - 0.11 (slow_hot)
      - dB
      - at most 1
      - extracted
    * - Supply power, logic included, iref not counted
      -
-     - 13.9
+     - 15.6
      -
      - mW
      - at most 29 (typical)
      - extracted
    * - Least V_CE of every npn13G2
-     - 0.409 (slow_cold)
-     - 0.480
-     - 0.480 (typical)
+     - 0.366 (slow_hot)
+     - 0.485
+     - 0.485 (typical)
      - V
      - at least 0.3 (slow_cold)
      - extracted
    * - iref pin voltage
-     - 0.41 (fast_hot)
+     - 0.43 (fast_hot)
      - 0.48
-     - 0.57 (slow_hot)
+     - 0.59 (slow_hot)
      - V
      - at most 0.75
      - extracted
    * - Least stability factor mu, 1 to 60 GHz, every state
-     - 1.022 (fast_hot)
+     - 1.023 (fast_cold)
      - 1.025
-     - 1.028 (slow_cold)
+     - 1.029 (slow_hot)
      -
      - at least 1
      - extracted
    * - Bias loop phase margin
-     - 74.7 (fast_hot)
-     - 97.4
-     - 125.5 (slow_cold)
+     - 97.9 (fast_cold)
+     - 109.2
+     - 118.8 (slow_hot)
      - deg
      - at least 45
      - extracted
    * - Common-mode ring-down ratio at the output
-     - 0.0006 (fast_cold)
-     - 0.0015
-     - 0.0018 (slow_hot)
+     - 0.0006 (fast_hot)
+     - 0.0006
+     - 0.0007 (slow_hot)
      -
      - at most 0.1
      - extracted
@@ -314,70 +316,132 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      - at least 16
      - extracted, gate-level logic
    * - Load-to-settled time
-     - 1.53 (fast_hot)
-     - 1.65
+     - 1.55 (fast_hot)
+     - 1.69
      - 1.89 (slow_cold)
      - ns
      -
      - extracted, gate-level logic
    * - Mismatch samples within 6 deg, 1.14 V, -40 C and 85 C
-     - 40 of 40 (0.41 to 2.92 deg)
+     - 40 of 40 (0.41 to 2.80 deg)
      -
      -
      - samples
      - at least 36 of 40
      - extracted
+   * - Least gain of the mismatch samples, 1.14 V, -40 C and 85 C
+     - 4.88 (85 C)
+     -
+     - 9.75 (-40 C)
+     - dB
+     - at least 1 (own row)
+     - extracted
+   * - Supply current spread of the mismatch samples, sigma over mean
+     - 3.4 (85 C)
+     -
+     - 3.9 (-40 C)
+     - %
+     - at most 4 (own row)
+     - extracted
+   * - Bias start-up after a 1 ns supply ramp, LO off
+     - 46 (fast_cold)
+     - 69
+     - 85 (slow_cold)
+     - ns
+     - at most 200 (own row)
+     - extracted
+   * - iref pin peak during start-up
+     - 0.79 (fast_cold)
+     - 0.87
+     - 0.95 (slow_cold)
+     - V
+     -
+     - extracted
    * - RMS phase error of the model
-     - 0.81 (slow_hot)
-     - 1.13
-     - 1.16 (fast_hot)
+     - 0.83 (fast_cold)
+     - 1.18
+     - 1.23 (fast_hot)
      - deg
      -
      - model
    * - Model against transistors, RMS phase error
-     - 0.02 (fast_hot)
-     - 0.11
-     - 0.13 (slow_hot)
+     - 0.08 (fast_hot)
+     - 0.19
+     - 0.19 (typical)
      - deg
      - at most 1.5
      - model, extracted
    * - Additive noise floor at -9 dBm output
-     - -143.2 (slow_hot)
-     - -140.5
-     - -138.2 (fast_cold)
+     - -142.2 (slow_cold)
+     - -139.9
+     - -137.8 (fast_hot)
      - dBc/Hz
      -
      - model (.noise)
    * - Additive noise floor at -25 dBm LO input
-     - -135.2 (fast_cold)
-     - -131.8
-     - -129.7 (slow_hot)
+     - -135.1 (fast_cold)
+     - -132.0
+     - -130.2 (slow_hot)
      - dBc/Hz
      -
      - model (.noise)
    * - Steering loss of the four-element array
-     - 0.02 (slow_hot)
+     - 0.02 (fast_cold)
      - 0.07
-     - 0.08 (fast_hot)
+     - 0.10 (slow_cold)
      - dB
      -
      - model
    * - Sidelobe rise of the four-element array
-     - 0.32 (slow_cold)
+     - 0.31 (slow_cold)
      - 0.37
-     - 0.79 (slow_hot)
+     - 0.78 (fast_cold)
      - dB
      -
      - model
 
-The mismatch figure counts the 40 fixed-seed samples at typical process and 1.14 V, at -40 C and at 85 C, whose RMS phase error stays within 6 deg. The least gain of those samples spans 7.19 to 13.45 dB at -40 C but only 0.03 to 6.05 dB at 85 C, so the gain at 85 C and low supply has little margin against mismatch, although no row of the specification holds the gain over mismatch. The load-to-settled time runs from the load edge to the point where the output phase stays within its settled window, with the whole circuit and the gate-level logic in ngspice at 5 ps trapezoidal steps. Against a run at 1 ps those steps put single states up to 1.5 deg and 0.2 dB away (doc/failures.rst, section Function bench not within 1 deg of a finer run).
+The mismatch figures come from the 40 fixed-seed samples at typical process and 1.14 V, at -40 C and at 85 C. Every sample keeps its RMS phase error within 6 deg (0.43 to 2.80 deg at -40 C, 0.41 to 2.51 deg at 85 C) and its least gain at 1 dB or more (6.66 to 9.75 dB at -40 C, 4.88 to 7.34 dB at 85 C). The supply current, state 0 with no LO, has a mean of 10.07 mA and a sigma of 3.9% of it at -40 C, and a mean of 14.23 mA and a sigma of 3.4% at 85 C. The least V_CE of 0.366 V at slow_hot belongs to the bias network's Widlar stage, whose emitter sits 0.13 V above vss. At slow_cold, where the specification sets the floor, the least is 0.428 V. The load-to-settled time runs from the load edge to the point where the output phase stays within its settled window, with the whole circuit and the gate-level logic in ngspice at 5 ps trapezoidal steps. Runs at 2 ps are given in section Settling after a load.
 
 The noise floor is a small-signal estimate from ``.noise`` of the whole circuit in state 0, with no LO drive, referred to the output carrier. ngspice has no periodic noise analysis, so noise that the LO swing folds into the band, and the noise of the LO source and of the mixer port, are not in it. The steering loss and the sidelobe rise are those of a four-element line at half-wavelength spacing, each element in the state of its progressive step with the model's phase and gain errors, against an ideal array and worst over the 16 steps (doc/model.rst).
+
+Gain against iref
+-----------------
+
+iref supplies 0.12 of the reference current, so the gain follows it only weakly. The least gain over the 16 states and the band, from ``make iref`` (states bench, vga extracted) run from the tree of commit 0554d94 with the documents of a later commit uncommitted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref (uA)
+     - typical (dB)
+     - slow_hot (dB)
+     - supply current at typical, state 0, no LO (mA)
+   * - 90
+     - 7.48
+     - 3.09
+     - 12.35
+   * - 100
+     - 7.68
+     - 3.25
+     - 12.52
+   * - 110
+     - 7.89
+     - 3.40
+     - 12.68
+
+The RMS phase error moves by less than 0.01 deg over the three currents at both corners.
+
+Settling after a load
+---------------------
+
+The function bench was run at 2 ps trapezoidal steps at typical and slow_hot (``make function_fine``, the function deck with its step changed, on the circuit of commit eb3ef83, run from the working tree before that commit, so its record names b0d69f0 with local changes). Each run took about 40 CPU-min (typical) and 42 CPU-min (slow_hot), 46 and 48 min wall with other runs beside them. Every state lay in its sector, and every load reached its sector within 1.70 ns (typical) and 1.89 ns (slow_hot). The phase of the worst load came within 1 deg of the settled phase of its 3 ns slot 2.05 ns after the load edge at typical. At slow_hot the load from state 10 to state 6 still moved 2.2 deg across the last nanosecond of its slot, so it never stayed within 1 deg of the slot's settled phase, and the phase drift over that nanosecond reached 0.72 deg at typical and 2.21 deg at slow_hot, against the 0.3 deg aimed at (doc/failures.rst, section Phase drift in the last nanosecond of a slot). The slow drift after a load that the dump return removes, 1.0 deg between 2.2 and 9.7 ns at slow_hot, is no longer seen. Loads should therefore be spaced by 3 ns or more, and a phase within 1 deg of its final value needs about 3 ns at slow_hot.
 
 Power-up
 --------
 
-The powerup bench (benches/powerup.sp, ``make powerup``) starts with every node at 0 V, ramps vdd and the supply of the iref source to the corner's value in 1 ns with rst_n asserted and the LO at the compression drive, and follows the output level over whole LO cycles. Its post step gives the power-up time as the end of the last cycle outside 0.5 dB of the settled level, and fails when the last two 48-cycle windows differ by more than 0.05 dB. No corner settled within the 64 ns of the bench as committed in b843617 (``make powerup`` on the extracted vga), so no power-up time is given yet.
+The bias network holds itself once started, and iref takes it out of its zero state. The startup bench ramps vdd and the supply of the iref source from 0 V in 1 ns with the LO off and every node at 0 V. The supply current came within 1% of its operating point and the bias line within 1 mV 46 ns (fast_cold) to 85 ns (slow_cold) after the start of the ramp, 69 ns at typical (CI run of commit 0554d94). Meanwhile the iref pin rose to 0.79 V (fast_cold) to 0.95 V (slow_cold) while iref charged the loop's compensation capacitor, and came back under its 0.75 V compliance 25 to 55 ns after the ramp.
+
+The powerup bench (benches/powerup.sp, ``make powerup``) starts with every node at 0 V, ramps vdd and the supply of the iref source to the corner's value in 1 ns with rst_n asserted and the LO at the compression drive, and follows the output level over whole LO cycles. Its post step gives the power-up time as the end of the last cycle outside 0.5 dB of the settled level, and fails when the last two 48-cycle windows differ by more than 0.05 dB. No corner settled within the 64 ns of the bench as committed in b843617 (``make powerup`` on the extracted vga, with the single-instance reference of that commit and before the dump return), so no power-up time is given yet.
 
 .. list-table::
    :header-rows: 1
@@ -457,7 +521,7 @@ The drawn vga cell, 162.5 um by 27.7 um (doc/vga_layout.rst).
 Application notes
 -----------------
 
-iref must come from a PMOS current source on vdd of 100 uA. The pin sits at one V_GS of the bias loop's sense transistor, 0.41 V to 0.57 V over the corners, so a source with 0.4 V of headroom at 1.14 V serves. iref sets every current of the macro, and the gain figures assume exactly 100 uA.
+iref must come from a PMOS current source on vdd of 100 uA. The pin sits at one V_GS of the bias loop's sense transistor, 0.42 V to 0.60 V over the corners, so a source with 0.4 V of headroom at 1.14 V serves. iref is 0.12 of the reference current and starts the bias network, whose PTAT share would otherwise hold it at zero. A change of iref by 10% moves the supply current by about 1.6%, while the rppd sheet resistance sets the PTAT share, so the currents follow the resistor corner (about -7% at wcs and +9% at bcs at typical) more than iref. The gain against iref is given below (section Gain against iref).
 
 The LO input is DC-grounded through the shunt inductor Lin and DC-blocked inside. It must be driven from 100 ohm differential. The compression figure holds at the drive that gives -9 dBm at the output at small-signal gain, that is an available input power of -21.7 dBm (fast_cold) to -11.5 dBm (slow_hot), and -16.2 dBm at typical. Below it the output follows the input linearly, and the noise floor referred to the carrier rises as the drive falls (-129.7 dBc/Hz at worst at a -25 dBm input).
 

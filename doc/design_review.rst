@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and was given to a reviewer who had no part in it, with short runs of its own at the corners named, which gave cases H1 to H4. Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - F1
      - Among 40 mismatch samples at typical process, 85 C and 1.14 V the least gain was 0.03 dB, and at slow_hot 4 of 40 samples fell below 0 dB. The supply current spread with a sigma of 8% and followed the gain (r = 0.98), because every current was mirrored from one npn13G2 instance.
      - high
-     - The reference is eight separate instances at the loads' current density, and a PTAT share raises the current at 85 C (cases G1 and G5).
+     - The reference is eight separate instances at the loads' current density, and a PTAT share raises the current at 85 C (cases G1 and G5). In the CI run of 0554d94 the least gain of the 80 samples is 4.88 dB and the supply sigma 3.9% (-40 C) and 3.4% (85 C).
      - gain_mismatch row (least gain of every sample at least 1 dB, typical, 1.14 V, -40 C and 85 C), supply_spread row (sigma over mean of the supply current at most 4% on the same samples), gain row at every corner; gain against iref in the datasheet (make iref)
    * - F2
      - At fast_cold the drive that slow_hot needs for -9 dBm out gives +1.7 dBm, and 0 dBm of available LO gives 57.6 mA of supply and 2.65 V on a driver collector, because the driver's mean current rises with drive.
@@ -173,7 +173,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - The datasheet gives the gain against iref and says that the rppd corner sets the current. No row fails, because wcs comes with both slow corners.
      - datasheet, section Application notes; gain row at every corner
    * - H4
-     - The least gain spans 7.45 dB over the corners against the 7 dB aimed at, because the load current rises to 135 uA an emitter at fast_hot.
+     - The least gain spans 7.45 dB over the corners against the 7 dB aimed at (7.73 dB, slow_hot 3.25 dB to fast_cold 10.98 dB, in the CI run of 0554d94), because the PTAT share raises the current at the fast corners too, up to 135 uA an emitter at fast_hot.
      - low
      - Not fixed. The spread is reported.
      - README results; signoff/pending, gain_spread

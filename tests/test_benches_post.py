@@ -90,14 +90,17 @@ def test_drift_is_the_late_half_less_the_early_half(rate):
     assert function.summary(rows)["phase_drift_deg"] == pytest.approx(abs(rate) * 12 / F * 1e9, abs=0.02)
 
 
-def test_function_table_is_written(tmp_path):
-    wave = burst(phase_error={6: 2.0})
+def write_function_run(folder, wave):
     names = ["time", "out_diff", "clock", "loading", "bit0", "bit1", "bit2", "bit3"]
     data = np.column_stack([wave[name] for name in names])[::2]
-    with open(tmp_path / "function.txt", "w") as handle:
+    with open(folder / "function.txt", "w") as handle:
         handle.write(" " + " ".join(names) + "\n")
         np.savetxt(handle, data, fmt="%.9e")
-    (tmp_path / "run.log").write_text(f"supply_v = {SUPPLY}\n")
+    (folder / "run.log").write_text(f"supply_v = {SUPPLY}\n")
+
+
+def test_function_table_is_written(tmp_path):
+    write_function_run(tmp_path, burst(phase_error={6: 2.0}))
     assert function.figures(tmp_path)["states_in_sector"] == 16
     lines = (tmp_path / "function_states.csv").read_text().splitlines()
     assert lines[0] == "state,load_ns,phase_err_deg,level_db,drift_deg,in_sector,recovery_ns,phase_settle_ns"
@@ -133,15 +136,6 @@ def test_phase_settle_is_the_slowest_load(slow):
     by_state = {row["state"]: row for row in rows}
     assert by_state[fast]["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.15e-9), abs=0.06)
     assert function.summary(rows)["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.4e-9), abs=0.06)
-
-
-def write_function_run(folder, wave):
-    names = ["time", "out_diff", "clock", "loading", "bit0", "bit1", "bit2", "bit3"]
-    data = np.column_stack([wave[name] for name in names])[::2]
-    with open(folder / "function.txt", "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.9e")
-    (folder / "run.log").write_text(f"supply_v = {SUPPLY}\n")
 
 
 def test_phase_settle_in_the_table(tmp_path):

@@ -18,7 +18,7 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
 |---|---|---|
 | ppf | cells/ppf.spice | DC block, two staggered RC-CR stages in rsil and cap_cmim, stage 1 driven on its 0 and 180 deg inputs, bias fed from vb_vga |
 | vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, their collectors col_a and col_b brought out to a coil, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or the dump return sink, output load replicas, local line drivers; drawn in common centroid by layout/vga.py (doc/vga_layout.rst) |
-| bias | cells/bias.spice | npn13G2 reference at iref, nmos sense and pmos line driver holding its collector at one V_GS |
+| bias | cells/bias.spice | npn13G2 reference of eight instances at the loads' density, fed by iref and by a PTAT share from a Widlar stage mirrored back into it, nmos sense and pmos line driver holding its collector at one V_GS |
 | driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair, neutralised by the collector-base junctions of cross-coupled npn13G2 copies held off |
 | denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin and denvmod_loads. denvmod_loads holds the collector coils, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads, and the model's block decks use it too. Both vgas return their dump current to the sum tank centre tap, so the tank carries the same DC current in every state |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
@@ -27,34 +27,37 @@ The state table, the pin list and the figure definitions are those of the denvmo
 
 ## Results
 
-The extracted figures come from the `signoff run` of commit c51ca20 on a clean clone (`.ci/run`, exit 0, SIGNOFF PASS for both configurations, 53.2 minutes wall time and 288 CPU-minutes on 8 cores with two datasheet runs beside it). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The schematic figures come from `make schematic` and `make mismatch_schematic` on the same circuit of an earlier commit (7a4d3e3), with the vga's wire loads estimated from its extraction. The function, stability and model benches were not run on the schematic, and its states run at fast_hot lost its operating point (doc/failures.rst), so that corner is missing from the schematic column. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers.
+The figures come from the `signoff run` of commit 0554d94 on a clean clone (`.ci/run` with an empty HOME, exit 0, SIGNOFF PASS for both configurations). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers. The schematic runs of `make schematic` and `make mismatch_schematic` were last made on commit 7a4d3e3, before the present bias network, and are not repeated here.
 
-| Row | Limit | Schematic | Extracted vga | Status |
-|---|---|---|---|---|
-| function_typical (states in sector) | at least 16 | | 16 | met |
-| function (states in sector) | at least 16 | | 16 at every corner | met |
-| rms_phase_error | at most 4 deg | 1.08 deg, typical (0.92 to 1.08) | 1.18 deg, fast_hot (0.94 to 1.18) | met |
-| rms_gain_error | at most 0.8 dB | 0.21 dB, slow_hot (0.18 to 0.21) | 0.22 dB, fast_hot (0.19 to 0.22) | met |
-| gain | at least 0 dB | 1.30 dB, slow_hot (1.30 to 10.4) | 1.74 dB, slow_hot (1.74 to 11.7) | met |
-| input_reflection | at most -10 dB | -16.3 dB, slow_hot (-20.4 to -16.3) | -16.3 dB, slow_hot (-20.4 to -16.3) | met |
-| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.38 to 2.20 deg) and at 85 C (0.26 to 2.25 deg) | 40 of 40 at -40 C (0.47 to 2.80 deg) and at 85 C (0.41 to 2.92 deg) | met |
-| compression (gain drop) | at most 1 dB | 0.17 dB, slow_hot (0.05 to 0.17) | 0.13 dB, slow_hot (0.05 to 0.13) | met |
-| supply_power | at most 29 mW | 13.9 mW, typical | 13.9 mW, typical | met |
-| npn_headroom (least V_CE) | at least 0.3 V | 0.41 V, slow_cold | 0.41 V, slow_cold | met |
-| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 74.7 deg, fast_hot (74.7 to 125.6) | 74.7 deg, fast_hot (74.7 to 125.5) | met |
-| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | | 0.13 deg, slow_hot (0.02 to 0.13) | met |
-| logic_bench (failures, RTL and gates) | 0 | | 0 | met |
-| logic_reset (outputs unknown after reset) | 0 | | 0 | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | | 0.133 ns, 0.299 ns | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | | 0.640 ns, 0.126 ns | met |
-| flow_route (detailed-route violations) | 0 | | 0 | met |
-| rms_phase_error_stretch | at most 2.5 deg | 1.08 deg, typical | 1.02 deg, typical | met (stretch, gates nothing) |
-| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0048, slow_hot | 0.0018, slow_hot | met |
-| stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | | 1.022, fast_hot (1.022 to 1.028) | met |
+| Row | Limit | Extracted vga | Status |
+|---|---|---|---|
+| function_typical (states in sector) | at least 16 | 16 | met |
+| function (states in sector) | at least 16 | 16 at every corner | met |
+| rms_phase_error | at most 4 deg | 1.16 deg, fast_hot (0.93 to 1.16) | met |
+| rms_gain_error | at most 0.8 dB | 0.23 dB, fast_hot (0.18 to 0.23) | met |
+| gain | at least 0 dB | 3.25 dB, slow_hot (3.25 to 10.98) | met |
+| input_reflection | at most -10 dB | -16.3 dB, slow_hot (-20.4 to -16.3) | met |
+| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.43 to 2.80 deg) and at 85 C (0.41 to 2.51 deg) | met |
+| gain_mismatch (least gain of every sample, own row) | at least 1 dB | 4.88 dB, 85 C sample 5 (6.66 to 9.75 dB at -40 C, 4.88 to 7.34 dB at 85 C) | met |
+| supply_spread (sigma over mean of the supply current, own row) | at most 0.04 | 0.039 at -40 C, 0.034 at 85 C | met |
+| compression (gain drop) | at most 1 dB | 0.11 dB, slow_hot (0.04 to 0.11) | met |
+| supply_power | at most 29 mW | 15.6 mW, typical | met |
+| npn_headroom (least V_CE) | at least 0.3 V | 0.428 V, slow_cold | met |
+| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 97.9 deg, fast_cold (97.9 to 118.8) | met |
+| bias_startup (supply within 1% and line within 1 mV after a 1 ns ramp, own row) | at most 200 ns | 84.8 ns, slow_cold (45.9 to 84.8) | met |
+| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | 0.19 deg, typical (0.08 to 0.19) | met |
+| logic_bench (failures, RTL and gates) | 0 | 0 | met |
+| logic_reset (outputs unknown after reset) | 0 | 0 | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.133 ns, 0.299 ns | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.640 ns, 0.126 ns | met |
+| flow_route (detailed-route violations) | 0 | 0 | met |
+| rms_phase_error_stretch | at most 2.5 deg | 0.99 deg, typical | met (stretch, gates nothing) |
+| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0007, slow_hot | met |
+| stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | 1.023, fast_cold (1.023 to 1.029) | met |
 
-The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 1.7 dB (slow_hot) to 11.7 dB (fast_cold) on the extracted vga, a spread of 9.9 dB (doc/gain_budget.rst). The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold, 1.53 ns at fast_hot). The model's additive noise floor lies between -143.2 and -138.2 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.08 dB of main beam and raises the sidelobes by at most 0.79 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
+The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain at slow_hot rose from 1.74 dB (commit b0d69f0) to 3.25 dB, and the least gain spans 7.73 dB over the corners against 9.9 dB before, still more than the 7 dB aimed at (signoff/pending). The least gain moves from 3.09 dB to 3.40 dB at slow_hot for iref from 90 to 110 uA (doc/datasheet.rst, section Gain against iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold). The model's additive noise floor lies between -142.2 and -137.8 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.10 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
 
-The run took longer than the 30 minutes that CI aims at. Each function run took 22 to 28 minutes under the full load of CI, against 12 CPU-minutes in the time budget of the plan, and the 85 states runs took 116 s each. The CPU time of both benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. The crossed corners of doc/crossed_corners.rst were run once outside CI and met every row. The power-up bench found no corner settled 64 ns after the supply ramp, so no power-up time is given yet (signoff/pending, doc/failures.rst).
+The run took longer than the 30 minutes that CI aims at. A second `.ci/run` of the same commit on a clean clone with nothing beside it took 46.0 minutes wall time and 323 CPU-minutes on 8 cores, with the same figures (the first took 51.9 minutes beside two function runs at 2 ps). Summed over their runs, the 85 states runs took 144 minutes (about 2.3 minutes each at 85 C and 1 at -40 C), the five function runs 96 and the five compress runs 37, where the time budget of the plan gives the first two 43 and 60 CPU-minutes. The CPU time of the function and states benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and the power-up bench, last run before the present bias, found no corner settled 64 ns after the supply ramp, so no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
 
 ## Set-up
 
@@ -79,6 +82,8 @@ Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, p
 | `make mismatch_schematic` | the mismatch row on the schematic with estimated wire loads |
 | `make crossed` | the block, stability and states benches at eight crossed corners (doc/crossed_corners.rst) |
 | `make powerup` | the power-up bench at every corner, on the extracted vga |
+| `make iref` | the states bench at typical and slow_hot with iref at 90, 100 and 110 uA, for the datasheet's gain against iref |
+| `make function_fine` | the function bench at 2 ps trapezoidal steps at typical and slow_hot, for the phase settling and drift after each load |
 | `make curves` | the wide-band sweep at typical and slow_hot and the states bench at every corner, for the datasheet |
 | `make plots` | the datasheet's PNG curves in doc/ from the runs of `make curves`, `make powerup` and a mismatch run |
 | `make pattern` | a model run at typical and the array-factor patterns of doc/array_factor.png |
