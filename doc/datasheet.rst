@@ -521,7 +521,7 @@ The drawn vga cell, 162.5 um by 27.7 um (doc/vga_layout.rst).
 Application notes
 -----------------
 
-iref must come from a PMOS current source on vdd of 100 uA. The pin sits at one V_GS of the bias loop's sense transistor, 0.42 V to 0.60 V over the corners, so a source with 0.4 V of headroom at 1.14 V serves. iref is 0.12 of the reference current and starts the bias network, whose PTAT share would otherwise hold it at zero. A change of iref by 10% moves the supply current by about 1.6%, while the rppd sheet resistance sets the PTAT share, so the currents follow the resistor corner (about -7% at wcs and +9% at bcs at typical) more than iref. The gain against iref is given below (section Gain against iref).
+iref must come from a PMOS current source on vdd of 100 uA. The pin sits at one V_GS of the bias loop's sense transistor, 0.42 V to 0.60 V over the corners, so a source with 0.4 V of headroom at 1.14 V serves. iref is 0.12 of the reference current and starts the bias network, whose PTAT share would otherwise hold it at zero. A change of iref by 10% moves the supply current by about 1.3% (section Gain against iref), while the rppd sheet resistance sets the PTAT share, so the currents follow the resistor corner more than iref (about -7% at wcs and +9% at bcs at typical, in op runs of the first sizing of the same network). The gain against iref is given below (section Gain against iref).
 
 The LO input is DC-grounded through the shunt inductor Lin and DC-blocked inside. It must be driven from 100 ohm differential. The compression figure holds at the drive that gives -9 dBm at the output at small-signal gain, that is an available input power of -21.7 dBm (fast_cold) to -11.5 dBm (slow_hot), and -16.2 dBm at typical. Below it the output follows the input linearly, and the noise floor referred to the carrier rises as the drive falls (-129.7 dBc/Hz at worst at a -25 dBm input).
 
