@@ -22,7 +22,7 @@ Block diagram
 
 A two-stage RC-CR polyphase filter (ppf) splits the LO into I and Q. Each vga holds two grounded-emitter npn13G2 transconductors under 13 unit cascodes, grouped 1, 4 and 8. A state steers each group to the positive output, the negative output or the dump line, so the I and Q weights take the values 0, 5, 9, 12 and 13 of either sign, while the transconductor current, the input impedance and the phase of every finger stay the same in every state. Both vgas add their currents in one pair of tanks, and a neutralised npn13G2 pair drives the mixer through its own tanks. All inductors are off-cell lumped coils with a Q of 12. The dump lines of both vgas return to the centre tap of the sum tank, so the tank carries the same DC current in every state.
 
-The bias network mirrors every current from a reference of eight npn13G2 instances at the loads' current density. iref supplies 0.12 of the reference current, and a Widlar stage on the reference base supplies the other 0.88 as a PTAT share over an rppd resistor, so the load current rises with temperature (about 78 uA an emitter at slow_cold to 135 uA at fast_hot) and holds the gain at 85 C.
+The bias network mirrors every current from a reference of eight npn13G2 instances at the loads' current density. iref supplies 0.12 of the reference current, and a Widlar stage on the reference base supplies the other 0.88 as a PTAT share over an rppd resistor, so the load current rises with temperature and holds the gain at 85 C. The vga transconductors carry 3.74 mA (78 uA an emitter) at slow_cold, 5.07 mA at typical and 6.64 mA (138 uA an emitter) at fast_hot, from operating points of commit 564cfbf.
 
 Pins
 ----
@@ -434,7 +434,7 @@ The RMS phase error moves by less than 0.01 deg over the three currents at both 
 Settling after a load
 ---------------------
 
-The function bench was run at 2 ps trapezoidal steps at typical and slow_hot (``make function_fine``, the function deck with its step changed, on the circuit of commit eb3ef83, run from the working tree before that commit, so its record names b0d69f0 with local changes). Each run took about 40 CPU-min (typical) and 42 CPU-min (slow_hot), 46 and 48 min wall with other runs beside them. Every state lay in its sector, and every load reached its sector within 1.70 ns (typical) and 1.89 ns (slow_hot). The phase of the worst load came within 1 deg of the settled phase of its 3 ns slot 2.05 ns after the load edge at typical. At slow_hot the load from state 10 to state 6 still moved 2.2 deg across the last nanosecond of its slot, so it never stayed within 1 deg of the slot's settled phase, and the phase drift over that nanosecond reached 0.72 deg at typical and 2.21 deg at slow_hot, against the 0.3 deg aimed at (doc/failures.rst, section Phase drift in the last nanosecond of a slot). The slow drift after a load that the dump return removes, 1.0 deg between 2.2 and 9.7 ns at slow_hot, is no longer seen. Loads should therefore be spaced by 3 ns or more, and a phase within 1 deg of its final value needs about 3 ns at slow_hot.
+The function bench was run at 2 ps trapezoidal steps at typical and slow_hot (``make function_fine``, the function deck with its step changed, on the circuit of commit eb3ef83, run from the working tree before that commit, so its record names b0d69f0 with local changes). Each run took about 40 CPU-min (typical) and 42 CPU-min (slow_hot), 46 and 48 min wall with other runs beside them. Every state lay in its sector, and every load reached its sector within 1.70 ns (typical) and 1.89 ns (slow_hot). The phase of the worst load came within 1 deg of the settled phase of its 3 ns slot 2.05 ns after the load edge at typical. At slow_hot the load from state 10 to state 6 still moved 2.2 deg across the last nanosecond of its slot, so it never stayed within 1 deg of the slot's settled phase, and the phase drift over that nanosecond reached 0.72 deg at typical and 2.21 deg at slow_hot, against the 0.3 deg aimed at (doc/failures.rst, section Phase drift in the last nanosecond of a slot). The slow drift after a load that the dump return removes, 1.0 deg between 2.2 and 9.7 ns at slow_hot, is no longer seen. Loads should therefore be spaced by 3 ns or more. With loads 3 ns apart at slow_hot, as in the function bench, the phase of the worst load still moves by 2.2 deg over the last nanosecond of its slot.
 
 Power-up
 --------

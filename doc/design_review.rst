@@ -130,12 +130,12 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - F4
      - After a load from state 12 to state 1 at slow_hot the phase moved 1.0 deg and the level 0.42 dB between 2.2 and 9.7 ns after the load, because the DC current of the sum tank centre tap changed with the number of units not dumped.
      - low
-     - The dump drains of both vgas are returned to the sum tank centre tap, so it carries the same DC current in every state (4.77 mA at typical). On the analog circuit alone, the same load at slow_hot settled within 1 deg in 0.74 ns and within 0.3 deg in 1.90 ns, against 2.64 and 5.21 ns before. The rest is a 12 mV dip of the centre tap while the lines switch, which reaches vb_drv.
+     - The dump drains of both vgas are returned to the sum tank centre tap, so it carries the same DC current in every state (5.07 mA at typical, operating point of commit 564cfbf). On the analog circuit alone, the same load at slow_hot settled within 1 deg in 0.74 ns and within 0.3 deg in 1.90 ns, against 2.64 and 5.21 ns before. The rest is a 12 mV dip of the centre tap while the lines switch, which reaches vb_drv.
      - phase_settle_ns and phase_drift_deg of the function bench, run at 2 ps trapezoidal steps at typical and slow_hot (make function_fine); their row comes with the co-simulated function bench (signoff/pending, phase_drift)
    * - G1
      - A delta-V_BE current over rppd scales as T/R, and rppd sits at wcs at both slow corners, so a full PTAT share gains only about 1 dB at slow_hot and takes 4.6 dB from slow_cold.
      - medium
-     - The PTAT share is 0.88 of the reference current, budgeted with the rppd corner, and the nominal current is about 4% higher. The load current runs from 78 uA an emitter at slow_cold to 135 uA at fast_hot.
+     - The PTAT share is 0.88 of the reference current, budgeted with the rppd corner, and the nominal current is about 6% higher (vga current 5.07 mA at typical against 4.77 mA). The vga current runs from 78 uA an emitter at slow_cold to 138 uA at fast_hot (operating points of commit 564cfbf).
      - gain row at every corner, supply_power row; least gain at slow_hot and the spread over the corners in the README
    * - G2
      - A degenerated driver breaks the grounded-emitter driver, a plain current feed follows beta (0.56 to 1.86 times over the hbt corner), and a base feed with a time constant of tens of ns would let the compress bench read an unsettled gain.
@@ -173,7 +173,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - The datasheet gives the gain against iref and says that the rppd corner sets the current. No row fails, because wcs comes with both slow corners.
      - datasheet, section Application notes; gain row at every corner
    * - H4
-     - The least gain spans 7.45 dB over the corners against the 7 dB aimed at (7.73 dB, slow_hot 3.25 dB to fast_cold 10.98 dB, in the CI run of 0554d94), because the PTAT share raises the current at the fast corners too, up to 135 uA an emitter at fast_hot.
+     - The least gain spans 7.45 dB over the corners against the 7 dB aimed at (7.73 dB, slow_hot 3.25 dB to fast_cold 10.98 dB, in the CI run of 0554d94), because the PTAT share raises the current at the fast corners too, up to 138 uA an emitter at fast_hot.
      - low
      - Not fixed. The spread is reported.
      - README results; signoff/pending, gain_spread

@@ -210,11 +210,11 @@ Supply spread of the PTAT reference above 4%
 Symptom
    With the reference built of eight instances and a PTAT share from a Widlar at 2.2 V_T across its resistor, the supply current over the 40 mismatch samples at typical, 1.14 V and -40 C spread with a sigma of 4.45% of its mean, against 4%. The least gain at slow_hot had risen to 3.27 dB and the supply power at typical to 15.6 mW.
 Cause
-   The Widlar takes its base from the reference, so a reference that runs high raises the PTAT share, which raises the reference current further. With a share of 0.88 and 2.2 V_T this positive feedback multiplies every mismatch of the reference by 1 / (1 - 0.88 / 3.2), about 1.4. The eight reference instances alone would give about 3.1%.
+   The Widlar takes its base from the reference, so a reference that runs high raises the PTAT share, which raises the reference current further. With a share of 0.88 and 2.2 V_T this positive feedback multiplies every mismatch of the reference by 1 / (1 - 0.88 / 3.2), about 1.4. The eight reference instances alone would give about 3.1%, an estimate from the 9.1% of the single-instance reference on the same samples.
 Attempts
    A Widlar resistor of four times the area, a mirror of four times the gate area and a Widlar of eight single-emitter instances, alone or together, gave 4.42% to 4.63% with the loop factor unchanged, so the mismatch of the Widlar and the mirror was not the cause. Sixteen reference instances with a sixteen-fold mirror gave 5.0%. A Widlar of 32 emitters at 3.6 V_T gave 4.10%. The run-to-run spread of a 40-sample sigma is about 11%, so a driver split into twelve instances (4.64%) was not judged apart from the draw. All were op-only runs of the whole macro with the same seeds.
 Fix
-   The Widlar runs at 4 V_T, 24 emitters at a 55th of the reference density, with its 46 uA mirrored 16 times, which cuts the loop factor to 1.21. The sigma is 3.9% at -40 C and 3.4% at 85 C, the least gain at slow_hot 3.24 dB and the supply power at typical 15.6 mW (power bench).
+   The Widlar runs at 4 V_T, 24 emitters at a 55th of the reference density, with its 46 uA mirrored 16 times, which cuts the loop factor to 1.21. In the CI run of commit 0554d94 the sigma is 3.9% at -40 C and 3.4% at 85 C, the least gain at slow_hot 3.25 dB and the supply power at typical 15.6 mW.
 
 Phase drift in the last nanosecond of a slot
 --------------------------------------------

@@ -73,7 +73,7 @@ Checks
 
 signoff/vga.toml judges the cell: DRC in the kit's KLayout deck (density and antenna rules are not run), LVS by Magic and netgen, extraction of capacitance only (Magic gives the wires no resistance and extracts no inductance), and the row weight_phase_spread. The row is the largest phase deviation of the weights -13, -12, -9, -5, +5, +9 and +12 from +13 at 24.125 GHz, with 180 deg taken from the negative weights. Its bench (benches/vga_weights.sp) loads the vga as vga_block does, with the second vga dumping on the same sum tanks, the driver input and the collector resonators, and denvmod/weights.py computes the figure from the printed phases. The planted fault tests/faults/vga_cascode_gate.patch puts the pos cascode of each side's one-unit group on the four-unit line, which LVS catches.
 
-The run of ``signoff run signoff/vga.toml -j 2`` with the sink trunk gave DRC 0, LVS matched (148 devices, 18 ports), the planted fault caught by LVS and the row as follows, each corner within 0.002 deg of the same bench on the cell with its dump drains on vdd (commit b0d69f0). Its bench loads the vga with the tank values of vga_block (104 pH sum coils, 420 pH collector coils).
+``signoff run signoff/vga.toml`` in the CI run of commit 0554d94 gave DRC 0, LVS matched (148 devices, 18 ports), the planted fault caught by LVS and the row as follows, each corner within 0.002 deg of the same bench on the cell with its dump drains on vdd (commit b0d69f0). Its bench loads the vga with the tank values of vga_block (104 pH sum coils, 420 pH collector coils).
 
 .. list-table::
    :header-rows: 1

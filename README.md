@@ -57,7 +57,7 @@ The figures come from the `signoff run` of commit 0554d94 on a clean clone (`.ci
 
 The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain at slow_hot rose from 1.74 dB (commit b0d69f0) to 3.25 dB, and the least gain spans 7.73 dB over the corners against 9.9 dB before, still more than the 7 dB aimed at (signoff/pending). The least gain moves from 3.09 dB to 3.40 dB at slow_hot for iref from 90 to 110 uA (doc/datasheet.rst, section Gain against iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold). The model's additive noise floor lies between -142.2 and -137.8 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.10 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
 
-The run took longer than the 30 minutes that CI aims at. A second `.ci/run` of the same commit on a clean clone with nothing beside it took 46.0 minutes wall time and 323 CPU-minutes on 8 cores, with the same figures (the first took 51.9 minutes beside two function runs at 2 ps). Summed over their runs, the 85 states runs took 144 minutes (about 2.3 minutes each at 85 C and 1 at -40 C), the five function runs 96 and the five compress runs 37, where the time budget of the plan gives the first two 43 and 60 CPU-minutes. The CPU time of the function and states benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and the power-up bench, last run before the present bias, found no corner settled 64 ns after the supply ramp, so no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
+The run took longer than the 30 minutes that CI aims at. A second `.ci/run` of the same commit on a clean clone with nothing beside it took 46.0 minutes wall time and 323 CPU-minutes on 8 cores, with the same figures (the first took 51.9 minutes beside two function runs at 2 ps). Summed over their runs, the 85 states runs took 144 minutes (a median of 2.3 minutes a run at 85 C and 1.0 at -40 C), the five function runs 96 and the five compress runs 37, where the time budget of the plan gives the first two 43 and 60 CPU-minutes. The CPU time of the function and states benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and the power-up bench, last run before the present bias, found no corner settled 64 ns after the supply ramp, so no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
 
 ## Set-up
 
