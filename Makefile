@@ -72,15 +72,20 @@ pytest:
 # the project run; each log is printed whole when both have ended
 SIGNOFF_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
 
+# the cpu time of every bench is sampled from /proc beside the runs and printed after the logs
 signoff: logic wired layout table
 	@cat signoff/pending
-	@mkdir -p build/logs
-	@pids=""; \
+	@mkdir -p build/logs build/signoff
+	@$(PYTHON) -m denvmod.cpu watch build/signoff build/logs/cpu.json & watcher=$$!; \
+	start=$$(date +%s); pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	kill $$watcher; wait $$watcher; \
 	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "cpu time of the signoff runs, $$(( $$(date +%s) - start )) s wall on $$(nproc) cores:"; \
+	$(PYTHON) -m denvmod.cpu table build/logs/cpu.json || status=1; \
 	exit $$status
 
 cases:

@@ -5,8 +5,8 @@ denvmod powerup: output settling after a supply ramp with reset asserted, state 
 vdd vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 .csparam supply_v = {vdd}
 
-* the output stays off until the 100 uA reference has charged the loop compensation on iref and
-* the bias line is up, about 35 ns after the ramp at typical, so the run is 64 ns long. klu and
+* the output stays off until the bias line is up, about 35 ns after the ramp at typical with the
+* bias network of commit b843617, so the run is 64 ns long. klu and
 * reltol 1e-3 as in the function bench hold its cpu time down. a 4 ps step reads the tone about
 * 0.3 dB low through interpolation, and the settled level alike.
 .option klu reltol=1e-3

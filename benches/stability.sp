@@ -8,42 +8,21 @@ cmixer out_p out_n 60f
 
 * newton from the initial guess never converges here, so go straight to gmin stepping
 .option noopiter
+.csparam supply_v = {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-setplot const
-* state table, one line a pin: 1 = high in state k (bit 0 = 1-unit group)
-compose on_i_pos0 values 1 0 1 1 0 0 0 0 0 0 0 0 0 1 1 0
-compose on_i_pos1 values 1 1 0 1 0 0 0 0 0 0 0 0 0 1 0 1
-compose on_i_pos2 values 1 1 1 0 0 0 0 0 0 0 0 0 0 0 1 1
-compose on_i_neg0 values 0 0 0 0 0 1 1 0 1 0 1 1 0 0 0 0
-compose on_i_neg1 values 0 0 0 0 0 1 0 1 1 1 0 1 0 0 0 0
-compose on_i_neg2 values 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0
-compose on_i_dump0 values 0 1 0 0 1 0 0 1 0 1 0 0 1 0 0 1
-compose on_i_dump1 values 0 0 1 0 1 0 1 0 0 0 1 0 1 0 1 0
-compose on_i_dump2 values 0 0 0 1 1 1 0 0 0 0 0 1 1 1 0 0
-compose on_q_pos0 values 0 1 1 0 1 0 1 1 0 0 0 0 0 0 0 0
-compose on_q_pos1 values 0 1 0 1 1 1 0 1 0 0 0 0 0 0 0 0
-compose on_q_pos2 values 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0 0
-compose on_q_neg0 values 0 0 0 0 0 0 0 0 0 1 1 0 1 0 1 1
-compose on_q_neg1 values 0 0 0 0 0 0 0 0 0 1 0 1 1 1 0 1
-compose on_q_neg2 values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 0
-compose on_q_dump0 values 1 0 0 1 0 1 0 0 1 0 0 1 0 1 0 0
-compose on_q_dump1 values 1 0 1 0 0 0 1 0 1 0 1 0 0 0 1 0
-compose on_q_dump2 values 1 1 0 0 0 0 0 1 1 1 0 0 0 0 0 1
-op
-let supply = v(vdd)
-set vdd_level = "$&supply"
+.include benches/state_table.spice
 
 set k = 0
 while $k < 16
   foreach pin i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
-    let level = $vdd_level * const.on_{$pin}[$k]
+    let level = const.supply_v * const.on_{$pin}[$k]
     alter va_$pin $&level
   end
 
-  op
+  * sp solves its own operating point
   * 200 points a decade (a step of 1.2 %). the start is 60 GHz / 10^(356 / 200), so that the
   * last point of the log grid falls on 60 GHz.
   sp dec 200 0.9957521e9 60.1e9 0
@@ -52,6 +31,7 @@ while $k < 16
   else
     wrdata wide_{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
   end
+  destroy all
   let next = $k + 1
   set k = "$&next"
 end

@@ -1,4 +1,4 @@
-denvmod startup: the self-biased bias network leaves the zero state after a supply ramp, state 0, no lo
+denvmod startup: the bias network reaches its operating point after a supply ramp, state 0, no lo
 .include benches/harness.spice
 
 * lo and output ports, undriven, mixer capacitance

@@ -8,14 +8,14 @@ cmixer out_p out_n 60f
 
 * newton from the initial guess never converges here, so go straight to gmin stepping
 .option noopiter
+* sp keeps its own operating point as a plot, read below in place of a separate op
+.option keepopinfo
+.csparam supply_v = {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 .include benches/state_table.spice
-op
-let supply = v(vdd)
-set vdd_level = "$&supply"
 set vce_min = 10
 set iref_pin = 0
 
@@ -23,15 +23,37 @@ set k = 0
 while $k < 16
   * steering pins of state k
   foreach pin i_pos0 i_pos1 i_pos2 i_neg0 i_neg1 i_neg2 i_dump0 i_dump1 i_dump2 q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_neg2 q_dump0 q_dump1 q_dump2
-    let level = $vdd_level * const.on_{$pin}[$k]
+    let level = const.supply_v * const.on_{$pin}[$k]
     alter va_$pin $&level
   end
 
-  op
+  * only this state's plots exist here, so a failed sp leaves const current and stops the run
+  sp lin 3 24.0e9 24.25e9 0
+  set sp_plot = $curplot
+  strcmp stale $sp_plot const
+  if $stale = 0
+    echo "error: state $k has no sp plot"
+    quit 1
+  end
+  if $k < 10
+    wrdata sp_0{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  else
+    wrdata sp_{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  end
+
+  * operating point of this sp
+  setplot previous
+  strcmp stale $curplot $sp_plot
+  strcmp constants $curplot const
+  if $stale = 0 or $constants = 0
+    echo "error: state $k has no operating point plot"
+    quit 1
+  end
+
   * every conducting npn13G2 but the widlar has its emitter on vss, and the driver's neutralising
   * copies sit with emitter and base at vss through rppd, collector on out_p or out_n
-  let vce = v(iref)
-  foreach node xdut.xcore.col_ia xdut.xcore.col_ib xdut.xcore.col_qa xdut.xcore.col_qb out_p out_n
+  let vce = v(xdut.xbias.xcore.ref)
+  foreach node xdut.xbias.xcore.vbe xdut.xcore.col_ia xdut.xcore.col_ib xdut.xcore.col_qa xdut.xcore.col_qb out_p out_n
     if v($node) < vce
       let vce = v($node)
     end
@@ -50,12 +72,7 @@ while $k < 16
     set supply_ma = "$&supply_current"
   end
 
-  sp lin 3 24.0e9 24.25e9 0
-  if $k < 10
-    wrdata sp_0{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
-  else
-    wrdata sp_{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
-  end
+  destroy all
   let next = $k + 1
   set k = "$&next"
 end
