@@ -83,6 +83,10 @@ signoff: logic wired layout table
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	kill $$watcher; wait $$watcher; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  [ -d build/signoff/$$name ] && printf 'commit %s\ncommand %s\nview %s\n' '$(COMMIT)' "signoff run $$config" "the views of $$config" > build/signoff/$$name/origin.txt; \
+	done; \
 	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "cpu time of the signoff runs, $$(( $$(date +%s) - start )) s wall on $$(nproc) cores:"; \
 	$(PYTHON) -m denvmod.cpu table build/logs/cpu.json || status=1; \
@@ -149,11 +153,12 @@ curves: logic layout
 	$(STATES_RUN)
 	$(call record_run,build/datasheet/states,$(STATES_RUN),extracted vga)
 
-# PNG curves of doc/ from the runs of make curves and a mismatch run: make plots MISMATCH=build/mismatch_schematic
+# PNG curves of doc/ from the runs of make curves, a mismatch run and the iref_off runs of make test
 MISMATCH ?= build/mismatch_schematic
+IREF ?= build/signoff/denvmod
 
 plots: $(VENV)/.done
-	$(PYTHON) -m denvmod.plots --sweep build/datasheet/sweep --states build/datasheet/states --mismatch $(MISMATCH) --out doc
+	$(PYTHON) -m denvmod.plots --sweep build/datasheet/sweep --states build/datasheet/states --mismatch $(MISMATCH) --iref $(IREF) --out doc
 
 # state table of the logic bench, from the model's weight list
 .PHONY: table

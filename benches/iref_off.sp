@@ -20,8 +20,10 @@ op
 let supply_op = -1e3 * i(vdd)
 echo "supply_op_ma = $&supply_op"
 
-* supply current against iref
-dc iref_src 0 150u 5u
+* supply current against iref, swept down so that every point starts from its converged
+* neighbour (from 0 A gmin and source stepping both fail at fast_cold) and a state held
+* on at iref = 0 would show
+dc iref_src 150u 0 -5u
 * the sweep's scale is named i-sweep, which an expression reads only in quotes
 let iref_ua = 1e6 * "i-sweep"
 let supply_ma = -1e3 * i(vdd)

@@ -65,6 +65,7 @@ xw21 ptat vbe wemit vss npn13G2 Nx=8
 xw22 ptat vbe wemit vss npn13G2 Nx=8
 xw23 ptat vbe wemit vss npn13G2 Nx=8
 xw24 ptat vbe wemit vss npn13G2 Nx=8
+* length from op runs, vga transconductors 0.5% above the previous network at typical and slow_hot
 xrw wemit vss vss rppd w=4e-6 l=24.1e-6
 
 * ptat mirror, 53 uA a unit at 20 um^2 a device against its vt mismatch

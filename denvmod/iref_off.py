@@ -13,6 +13,7 @@ ON_BAND = 0.05
 DRIVE_LOW = 0.01
 DRIVE_HIGH = 0.99
 SWEEP_STEP_MAX_UA = 10.0
+SWEEP_END_UA = 150.0
 COLUMNS = ["time", "supply_ma", "iref_v", "drive_ua"]
 SWEEP_COLUMNS = ["iref_ua", "supply_ma"]
 
@@ -100,10 +101,14 @@ def sweep(wave, supply_op_ma):
     if not (np.all(np.isfinite(iref)) and np.all(np.isfinite(current))):
         raise post.PostError("the sweep holds a value that is not a number")
     check_operating_point(supply_op_ma)
+    if iref.size >= 2 and np.all(np.diff(iref) < 0):
+        iref, current = iref[::-1], current[::-1]
     if iref.size < 2 or np.any(np.diff(iref) <= 0):
-        raise post.PostError("iref does not rise through the sweep")
+        raise post.PostError("iref does not run one way through the sweep")
     if abs(iref[0]) > 1e-9:
         raise post.PostError(f"the sweep starts at {iref[0]:.4g} uA, not at 0")
+    if iref[-1] < SWEEP_END_UA * (1 - 1e-9):
+        raise post.PostError(f"the sweep ends at {iref[-1]:.4g} uA, short of {SWEEP_END_UA:g} uA")
     if np.max(np.diff(iref)) > SWEEP_STEP_MAX_UA * (1 + 1e-9):
         raise post.PostError(f"the sweep steps {np.max(np.diff(iref)):.4g} uA, more than {SWEEP_STEP_MAX_UA:g} uA")
     return {

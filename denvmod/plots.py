@@ -1,4 +1,4 @@
-"""Datasheet curves (PNG) from the runs of make curves and from a mismatch run of the states bench."""
+"""Datasheet curves (PNG) from the runs of make curves, a mismatch run of the states bench and the iref_off runs."""
 
 import argparse
 import io
@@ -12,7 +12,7 @@ from matplotlib import colormaps
 from matplotlib.figure import Figure
 from PIL import Image
 
-from denvmod import measure, model, states
+from denvmod import iref_off, measure, model, states, tone
 
 FREQUENCY_HZ = 24.125e9
 BAND_HZ = (24.0e9, 24.25e9)
@@ -242,6 +242,38 @@ def plot_mismatch(out, target_folder):
     return [path]
 
 
+def iref_sweeps(out):
+    """iref and supply current of the DC sweep of the iref_off bench at every corner, in the limits' order."""
+    folder = run_folders(out, "iref_off")
+    sweeps = {}
+    for corner in corner_names():
+        try:
+            wave = tone.read_wrdata(folder / corner / "iref_sweep.txt", iref_off.SWEEP_COLUMNS)
+        except tone.ToneError as error:
+            raise PlotError(str(error)) from error
+        sweeps[corner] = (np.asarray(wave["iref_ua"]), np.asarray(wave["supply_ma"]))
+    return sweeps
+
+
+def plot_iref(out, target_folder):
+    run = origin(out)
+    figure = Figure(figsize=(6.4, 4.2))
+    axis = figure.subplots()
+    for corner, (iref, supply) in iref_sweeps(out).items():
+        axis.plot(iref, supply, lw=1.2, label=corner)
+    axis.axvline(100, color="0.5", lw=0.8, ls="--")
+    axis.set_xlabel("iref (uA)")
+    axis.set_ylabel("supply current (mA)")
+    axis.set_title("Supply current against iref, state 0, no LO, DC sweep", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, run)
+    path = Path(target_folder) / "iref_supply.png"
+    save(figure, path)
+    return [path]
+
+
 def model_s21(out, corner="typical", frequency=FREQUENCY_HZ):
     """S21 of the 16 states at one frequency from the block results of a model run."""
     folder = run_folders(out, "model") / corner
@@ -288,9 +320,10 @@ def main(argv=None):
     parser.add_argument("--states", help="output folder of the states run at every corner (constellations)")
     parser.add_argument("--mismatch", help="output folder of a mismatch run of the states bench (histogram)")
     parser.add_argument("--model", help="output folder of a model run at typical (array-factor patterns)")
+    parser.add_argument("--iref", help="output folder of iref_off runs at every corner (supply against iref)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
-    if not (arguments.sweep or arguments.states or arguments.mismatch or arguments.model):
+    if not (arguments.sweep or arguments.states or arguments.mismatch or arguments.model or arguments.iref):
         parser.error("give at least one run folder")
     written = []
     try:
@@ -302,6 +335,8 @@ def main(argv=None):
             written += plot_mismatch(arguments.mismatch, arguments.out)
         if arguments.model:
             written += plot_array(arguments.model, arguments.out)
+        if arguments.iref:
+            written += plot_iref(arguments.iref, arguments.out)
     except (PlotError, model.ModelError, measure.MeasurementError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -22,7 +22,7 @@ Block diagram
 
 A two-stage RC-CR polyphase filter (ppf) splits the LO into I and Q. Each vga holds two grounded-emitter npn13G2 transconductors under 13 unit cascodes, grouped 1, 4 and 8. A state steers each group to the positive output, the negative output or the dump line, so the I and Q weights take the values 0, 5, 9, 12 and 13 of either sign, while the transconductor current, the input impedance and the phase of every finger stay the same in every state. Both vgas add their currents in one pair of tanks, and a neutralised npn13G2 pair drives the mixer through its own tanks. All inductors are off-cell lumped coils with a Q of 12. The dump lines of both vgas return to the centre tap of the sum tank, so the tank carries the same DC current in every state.
 
-The bias network mirrors every current from a reference of eight npn13G2 instances at the loads' current density. iref supplies 0.12 of the reference current, and a Widlar stage on the reference base supplies the other 0.88 as a PTAT share over an rppd resistor, so the load current rises with temperature and holds the gain at 85 C. The vga transconductors carry 3.74 mA (78 uA an emitter) at slow_cold, 5.07 mA at typical and 6.64 mA (138 uA an emitter) at fast_hot, from operating points of commit 564cfbf.
+The bias network mirrors every load current from a main reference of eight npn13G2 instances at the loads' current density. Its whole current is a PTAT share, made by a Widlar stage over an rppd resistor and mirrored 16 times into the main reference, so the load current rises with temperature and holds the gain at 85 C. The Widlar sits on a second reference of eight diode-connected npn13G2 that only a copy of iref feeds, and nothing is mirrored back into either reference. iref therefore sets the operating point, through the logarithm of the Widlar, and with iref at 0 the macro draws only leakage. The vga transconductors carry 3.80 mA (79 uA an emitter) at slow_cold, 5.09 mA at typical and 6.49 mA (135 uA an emitter) at fast_hot, from operating points of commit 1111e88 with the vga as a schematic.
 
 Pins
 ----
@@ -407,27 +407,31 @@ The noise floor is a small-signal estimate from ``.noise`` of the whole circuit 
 Gain against iref
 -----------------
 
-iref supplies 0.12 of the reference current, so the gain follows it only weakly. The least gain over the 16 states and the band, from ``make iref`` (states bench, vga extracted) run from the tree of commit 0554d94 with the documents of a later commit uncommitted:
+The load current follows iref through the logarithm of the Widlar's density ratio, so 10% of iref moves the supply current by about 2.4% and the least gain by about 0.3 dB. The least gain over the 16 states and the band and the supply current, from ``make iref`` (states bench, vga extracted) on commit 1111e88:
 
 .. list-table::
    :header-rows: 1
 
    * - iref (uA)
-     - typical (dB)
-     - slow_hot (dB)
-     - supply current at typical, state 0, no LO (mA)
+     - least gain, typical (dB)
+     - least gain, slow_hot (dB)
+     - supply current, typical, state 0, no LO (mA)
+     - supply current, slow_hot (mA)
    * - 90
-     - 7.48
-     - 3.09
-     - 12.35
+     - 7.40
+     - 3.02
+     - 12.45
+     - 12.81
    * - 100
-     - 7.68
-     - 3.25
-     - 12.52
+     - 7.75
+     - 3.32
+     - 12.75
+     - 13.12
    * - 110
-     - 7.89
-     - 3.40
-     - 12.68
+     - 8.06
+     - 3.58
+     - 13.03
+     - 13.41
 
 The RMS phase error moves by less than 0.01 deg over the three currents at both corners.
 
@@ -521,7 +525,7 @@ The drawn vga cell, 162.5 um by 27.7 um (doc/vga_layout.rst).
 Application notes
 -----------------
 
-iref must come from a PMOS current source on vdd of 100 uA. The pin sits at one V_GS of the bias loop's sense transistor, 0.42 V to 0.60 V over the corners, so a source with 0.4 V of headroom at 1.14 V serves. iref is 0.12 of the reference current and starts the bias network, whose PTAT share would otherwise hold it at zero. A change of iref by 10% moves the supply current by about 1.3% (section Gain against iref), while the rppd sheet resistance sets the PTAT share, so the currents follow the resistor corner more than iref (about -7% at wcs and +9% at bcs at typical, in op runs of the first sizing of the same network). The gain against iref is given below (section Gain against iref).
+iref must come from a PMOS current source on vdd of 100 uA. The pin is the gate of an nmos diode and sits at 0.29 V to 0.42 V over the corners at 100 uA, so a source with 0.7 V of headroom at 1.14 V serves. iref sets the operating point and turns the macro on and off. A change of iref by 10% moves the supply current by about 2.4% and the least gain by about 0.3 dB (section Gain against iref), and the rppd sheet resistance sets the PTAT share, so the currents also follow the resistor corner. With iref at 0 the supply current stays under 1% of its operating point at every corner, whether iref is absent from power-up or removed later (section Bias and iref), so gating iref turns a channel off. An open iref pin therefore shows as a channel that draws no current.
 
 The LO input is DC-grounded through the shunt inductor Lin and DC-blocked inside. It must be driven from 100 ohm differential. The compression figure holds at the drive that gives -9 dBm at the output at small-signal gain, that is an available input power of -21.7 dBm (fast_cold) to -11.5 dBm (slow_hot), and -16.2 dBm at typical. Below it the output follows the input linearly, and the noise floor referred to the carrier rises as the drive falls (-129.7 dBc/Hz at worst at a -25 dBm input).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. The circuit of commit 0a62982 was read and run at the limits of its bias network, which gave cases J1 to J3. The bias network that replaced it feeds its PTAT share forward from a reference that iref alone feeds. Its netlist was read by a reviewer who had no part in it, from the kit's model files and the DC operating points used to size it and without simulation, which gave cases K1 to K3. The iref_off bench ran on the same netlist in the meantime and found a leakage path that the reading had missed (doc/failures.rst, section Leakage start of the fed-forward bias). Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,33 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - low
      - Not fixed. The spread is reported.
      - README results; signoff/pending, gain_spread
+   * - J1
+     - iref does not control the bias. With iref held at 0 from a 1 ns supply ramp the macro starts by itself at fast_hot (14.81 mA, 89% of its operating point) and at slow_hot (from 8.5 us), and with iref removed after power-up it keeps 10.79 mA of 12.52 mA at typical and 7.50 of 9.20 at slow_cold. The Widlar loop has a gain near 48 at zero current and below 1 at its operating point. Case H2 and the datasheet said the opposite.
+     - medium
+     - The iref pin feeds an nmos diode. A copy of a quarter of iref, mirrored twice into a vbe reference of eight diode-connected npn13G2, is all that this reference carries, and a Widlar on it makes the PTAT current that is mirrored 16 times into the main reference. Nothing is mirrored back into either reference. A 250 kohm bleed on the vbe node keeps leakage from turning the chain on (doc/failures.rst).
+     - iref_zero_start, iref_removed and iref_monotonic rows at every corner (iref_off bench); the iref_off bench on commit 0a62982 reproduces the failing figures (0.891 at fast_hot from power-up, 0.862 removed at typical, 0.815 removed at slow_cold)
+   * - J2
+     - Each states run solved 32 operating points by gmin stepping, 16 of them again inside sp, and the 85 states runs took about half of CI's CPU time.
+     - low
+     - The states bench reads the operating point that sp keeps as its own plot (``.option keepopinfo``) and solves one a state. The stability bench, whose operating points nothing read, drops them too.
+     - states runs of commit 0a62982 before and after: equal figures and sp files, 20.0 against 10.3 CPU-s at typical and 58.2 against 35.1 CPU-s at slow_hot; the stability bench at typical on one working tree of the new network, 47.1 against 31.2 CPU-s with mu 1.0254 in both
+   * - J3
+     - With iref arriving 5 us after vdd at slow_cold, the iref pin peaks at 1.03 V and stays above vdd - 0.4 V for 28 ns. The datasheet's 0.95 V covered only a common ramp.
+     - low
+     - The pin is an nmos diode, so it sits at one V_GS of the current that the source delivers and has no loop to overshoot. The datasheet gives the peak for both orders of arrival.
+     - iref_peak_v of the startup bench (common ramp) and iref_pin_peak_v of the iref_off bench (iref 10 us after vdd) at every corner
+   * - K1
+     - The states bench took its first V_CE from the iref pin, which in the new network is the gate of the nmos input diode, so the headroom row would read an nmos V_GS (0.38 V at slow_cold) as an npn V_CE and never read the main reference's collector.
+     - medium
+     - The bench reads the main reference's collector and the vbe reference.
+     - npn_headroom row (states bench)
+   * - K2
+     - The replica of the load base feed was sized when the old Widlar also drew its base current through it. In the new network it is about 9% short (5.63 against 6.21 kohm), so the loads run 1.5% (typical) to 2.4% (slow_hot) below the main reference's density, about -0.2 dB of gain at slow_hot.
+     - low
+     - The replica is 23.8 um long. The Widlar resistor was lengthened with it to hold the supply power under 16 mW at typical.
+     - gain row at slow_hot, supply_power row
+   * - K3
+     - The load current now follows iref through the Widlar's logarithm, about 2.5% for 10% of iref against 1.3% before, and the datasheet, the README and several comments still described the old network (pin at 0.42 to 0.60 V, a share of 0.12 from iref, a self-biased start).
+     - low
+     - The documents describe the new network and give the gain and the supply current against iref.
+     - make iref (datasheet, section Gain against iref)

@@ -181,7 +181,7 @@ CI longer than 30 minutes
 Symptom
    .ci/run on a clean clone took 39.5 minutes wall time and 297 CPU-minutes on 8 cores before the model, logic and flow benches and three more faults were added, against the 30 minutes that CI aims at. The function runs, the 85 states runs and the two 8 ns transients of each compress run took most of it.
 Cause
-   The gate-level logic holds 1670 transistors, which every time step of the function bench evaluates, and each states run solves 32 operating points by gmin stepping (16 explicit, 16 inside sp), about 0.65 CPU-s each.
+   The gate-level logic holds 1670 transistors, which every time step of the function bench evaluates, and each states run solved 32 operating points by gmin stepping (16 explicit, 16 inside sp), about 0.65 CPU-s each. The states and stability benches now read the operating point that sp solves (``.option keepopinfo``), so each solves 16.
 Attempts
    The function bench at 5 ps trapezoidal steps took 16.4 CPU-min at typical against about 23 at 3 ps gear, with the same distance from a 1 ps run (1.53 deg, 0.19 dB), and was kept. The compress transients at 2 ps instead of 1 ps read the small-drive gain 2.1 dB low at slow_hot and a gain drop of -1.96 dB, and were not kept. For the operating points of the states bench, three gmin steps, source stepping alone and a gmin factor of 100 took 2.8 to 350 times as long as dynamic gmin stepping; node sets from the typical operating point cut one operating point from 0.70 to 0.23 CPU-s, but only with the internal gate, driver and thermal nodes of the extracted vga, which change with the state and have other names on the schematic, and without those nodes Newton failed and fell back to gmin stepping (2.3 CPU-s). None of these was kept.
 Fix
@@ -226,4 +226,33 @@ Attempts
    The dump return itself (above). A 1.35 pF cmim on vb_drv left the analog step unchanged (0.67 deg), so the bias feed of the driver is not the cause. Driver base feeds of half the resistance lost the operating point of the same step deck and were not run further.
 Fix
    None yet. The phase_drift row comes with the co-simulated function bench, and the figures stand on signoff/pending.
+
+Leakage start of the fed-forward bias
+-------------------------------------
+Symptom
+   In the first sizing of the bias network that feeds its PTAT share forward from iref, the iref_off bench at fast_hot kept 1.47 mA of the 16.69 mA operating point flowing with iref at 0, both from power-up and after iref was removed. Typical met both rows with 0.9% of its operating point.
+Cause
+   With the pin at 0 V the copy transistor of the input diode (10 um by 2 um) still carries 150 nA at fast_hot, because its drain sits 1.13 V up on the seed diode. The seed mirror doubles it into the vbe reference, the Widlar copies that 19 times near zero current (its area ratio of 24, with no drop across its resistor), the ptat mirror 16 times and the loads about 14 times. The reading of the netlist before the runs had put the subthreshold leakage at 0.3 to 2 nA a device and missed the copy's drain voltage.
+Fix
+   A 250 kohm rhigh bleed from the vbe node to vss holds it at 60 mV on that leakage, and the supply at 36 uA with iref at 0 at fast_hot (DC operating point). It takes about 3 uA of the 50 uA that feed the vbe reference at the operating point, which a 1.5% longer Widlar resistor makes up.
+
+Supply spread of the fed-forward bias above 4%
+----------------------------------------------
+Symptom
+   The fed-forward network with a vbe reference of four instances at 12.5 uA, a Widlar of twelve Nx=8 instances and a ptat mirror of 10 um by 0.5 um devices spread the supply current over the 40 fixed-seed samples with a sigma of 4.94% of its mean at -40 C and 4.29% at 85 C (states bench, vga extracted), against 4%. Every other mismatch row held.
+Cause
+   The operating-point deck run on 200 samples at typical, 1.14 V and -40 C (schematic vga) split the sigma of 3.81% into 1.97% from the loads alone, 2.67% from the eight instances of the main reference and 1.74% from the fed-forward chain, whose vbe reference and Widlar area errors reach the loads divided by the logarithm of their density ratio (3.1). The same deck gives 4.30% for the network of commit 0a62982, whose 40-sample row read 3.9%. A 40-sample sigma spreads by about 11% from draw to draw, and a change of netlist deals every draw anew, so the row can only be trusted with margin.
+Attempts
+   A Widlar of 24 instances at a logarithm of 3.8 with ptat mirror devices of four times the gate area gave 4.10% on 200 samples, the chain alone 1.34%. The same with a vbe reference of eight instances at 6.25 uA, which brings the logarithm back to 3.1, gave 3.70%, the chain alone 1.09%.
+Fix
+   The second. The 40-sample row reads 3.75% at -40 C and 3.34% at 85 C on commit 1111e88. The loads and the main reference alone leave 3.3%, and only more reference instances at the loads' density of 107 uA an emitter would lower that, which the supply power aim of 16 mW at typical does not leave room for.
+
+DC sweep of iref from 0 at fast_cold
+------------------------------------
+Symptom
+   The first CI run of the iref_off bench (commit 1111e88) did not finish at fast_cold. Its DC sweep of iref started at 0 A, where dynamic and true gmin stepping and source stepping all failed (a singular matrix at the ppf inputs), and ngspice fell back to a pseudo-transient operating point that was still running after 13 CPU-min, where the other corners took under 1 CPU-min each.
+Cause
+   With iref at 0 the whole network sits at leakage, which at -40 C leaves the ppf and bias nodes with almost no conductance to any supply.
+Fix
+   The sweep runs down from 150 uA, so that every point starts from its converged neighbour. It takes 58 CPU-s at fast_cold, and the other corners give the same figures as the upward sweep, including the supply at iref = 0, so no state is held on at iref = 0 either way.
 

@@ -151,7 +151,8 @@ def test_sweep_fall_either_end(dip_at):
 @pytest.mark.parametrize("iref, message", [
     (np.arange(5, 156, 5.0), "not at 0"),
     (np.arange(0, 151, 15.0), "more than 10 uA"),
-    (np.arange(0, 151, 5.0)[::-1], "does not rise"),
+    (np.concatenate([np.arange(0, 76, 5.0), np.arange(150, 79, -5.0)]), "does not run one way"),
+    (np.arange(0, 101, 5.0), "short of 150 uA"),
 ])
 def test_wrong_sweep_fails(iref, message):
     with pytest.raises(post.PostError, match=message):
@@ -208,3 +209,11 @@ def test_failed_post_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main("iref_off", iref_off.figures, (tone.ToneError,)) == 1
     assert "share" not in capsys.readouterr().out
+
+
+def test_sweep_down_reads_as_sweep_up():
+    up = sweep_wave(dip_at=60.0)
+    down = {name: values[::-1] for name, values in up.items()}
+    assert iref_off.sweep(down, SUPPLY_MA) == pytest.approx(iref_off.sweep(up, SUPPLY_MA))
+    # a point 20 uA low makes the step into it 60 uA, whichever way the sweep ran
+    assert iref_off.sweep(down, SUPPLY_MA)["supply_rise_min_ua"] == pytest.approx(60.0)

@@ -57,3 +57,29 @@ def test_histogram_is_written(tmp_path):
     (tmp_path / "origin.txt").write_text(RUN)
     [path] = plots.plot_mismatch(tmp_path, tmp_path)
     assert path.name == "mismatch.png" and 5e3 < path.stat().st_size < 100e3
+
+
+def write_iref_sweep(folder, scale):
+    folder.mkdir(parents=True)
+    iref = np.arange(0, 151, 5.0)
+    with open(folder / "iref_sweep.txt", "w") as handle:
+        handle.write(" iref_ua supply_ma\n")
+        np.savetxt(handle, np.column_stack([iref, scale * iref]), fmt="%.9e")
+
+
+def test_iref_sweeps_of_every_corner(tmp_path):
+    for index, corner in enumerate(plots.corner_names()):
+        write_iref_sweep(tmp_path / "spec" / "iref_off" / corner, 0.1 * (index + 1))
+    sweeps = plots.iref_sweeps(tmp_path)
+    assert list(sweeps) == plots.corner_names()
+    iref, supply = sweeps[plots.corner_names()[1]]
+    assert supply[iref == 100][0] == pytest.approx(20.0)
+    (tmp_path / "origin.txt").write_text(RUN)
+    path, = plots.plot_iref(tmp_path, tmp_path)
+    assert path.stat().st_size > 0
+
+
+def test_iref_sweep_of_a_corner_missing_fails(tmp_path):
+    write_iref_sweep(tmp_path / "spec" / "iref_off" / "typical", 0.1)
+    with pytest.raises(plots.PlotError, match="slow_cold"):
+        plots.iref_sweeps(tmp_path)
