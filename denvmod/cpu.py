@@ -34,11 +34,24 @@ def read_stat(proc, pid):
     return parent, start, cpu
 
 
+def bench_folder(proc, pid):
+    """SIGNOFF_DIR of pid's environment, which command benches and their children carry, else its working folder."""
+    try:
+        for entry in (proc / str(pid) / "environ").read_bytes().split(b"\0"):
+            if entry.startswith(b"SIGNOFF_DIR="):
+                return Path(os.fsdecode(entry[len(b"SIGNOFF_DIR="):]))
+    except OSError:
+        pass
+    try:
+        return Path(os.readlink(proc / str(pid) / "cwd"))
+    except OSError:
+        return None
+
+
 def run_folder(proc, pid, root):
     """The bench run folder under root in which pid works, as (group, bench, where), or None."""
-    try:
-        folder = Path(os.readlink(proc / str(pid) / "cwd"))
-    except OSError:
+    folder = bench_folder(proc, pid)
+    if folder is None:
         return None
     try:
         parts = folder.relative_to(root).parts

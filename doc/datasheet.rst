@@ -48,8 +48,8 @@ Pins
      - LO output into 100 ohm in parallel with 60 fF, differential
    * - iref
      - in
-     - 100 uA into the pin, pin at 0.42 to 0.60 V
-     - bias reference from a PMOS current source on vdd
+     - 100 uA into the pin, pin at 0.32 to 0.42 V
+     - bias reference from a PMOS current source on vdd; iref at 0 turns the macro off
    * - clk
      - in
      - CMOS, vdd
@@ -212,7 +212,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run of commit 0554d94 on a clean clone (.ci/run). They hold over the five corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, resistor, capacitor and HBT corners wcs), and fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Least and greatest name their corner. The view says whether a figure comes from the transistors with the vga drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads (extracted), from the model (model), or from the gate-level logic (logic). Phase and gain figures are the worst of 24.0, 24.125 and 24.25 GHz, from S-parameters with 100 ohm references at both ports.
+The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run of commit 995cc2c on a clean clone (.ci/run). They hold over the five corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, resistor, capacitor and HBT corners wcs), and fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Least and greatest name their corner. The view says whether a figure comes from the transistors with the vga drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads (extracted), from the model (model), or from the gate-level logic (logic). Phase and gain figures are the worst of 24.0, 24.125 and 24.25 GHz, from S-parameters with 100 ohm references at both ports.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
    * - RMS phase error over 16 states
      - 0.93 (fast_cold)
      - 0.99
-     - 1.16 (fast_hot)
+     - 1.15 (fast_hot)
      - deg
      - at most 4
      - extracted
@@ -239,16 +239,16 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      - at most 0.8
      - extracted
    * - Least gain over states and band
-     - 3.25 (slow_hot)
-     - 7.68
-     - 10.98 (fast_cold)
+     - 3.32 (slow_hot)
+     - 7.75
+     - 11.25 (fast_cold)
      - dB
      - at least 0
      - extracted
    * - Small-signal gain, state 0, 24.125 GHz
-     - 3.99 (slow_hot)
-     - 8.11
-     - 11.97 (fast_cold)
+     - 4.06 (slow_hot)
+     - 8.18
+     - 12.24 (fast_cold)
      - dB
      -
      - extracted
@@ -268,22 +268,22 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      - extracted
    * - Supply power, logic included, iref not counted
      -
-     - 15.6
+     - 15.9
      -
      - mW
      - at most 29 (typical)
      - extracted
    * - Least V_CE of every npn13G2
-     - 0.366 (slow_hot)
+     - 0.397 (slow_hot)
      - 0.485
      - 0.485 (typical)
      - V
      - at least 0.3 (slow_cold)
      - extracted
    * - iref pin voltage
-     - 0.43 (fast_hot)
-     - 0.48
-     - 0.59 (slow_hot)
+     - 0.32 (fast_hot)
+     - 0.37
+     - 0.42 (slow_cold)
      - V
      - at most 0.75
      - extracted
@@ -295,14 +295,14 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      - at least 1
      - extracted
    * - Bias loop phase margin
-     - 97.9 (fast_cold)
-     - 109.2
-     - 118.8 (slow_hot)
+     - 79.2 (slow_cold)
+     - 94.1
+     - 103.8 (fast_hot)
      - deg
      - at least 45
      - extracted
    * - Common-mode ring-down ratio at the output
-     - 0.0006 (fast_hot)
+     - 0.0005 (fast_hot)
      - 0.0006
      - 0.0007 (slow_hot)
      -
@@ -323,39 +323,60 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      -
      - extracted, gate-level logic
    * - Mismatch samples within 6 deg, 1.14 V, -40 C and 85 C
-     - 40 of 40 (0.41 to 2.80 deg)
+     - 40 of 40 (0.41 to 2.78 deg)
      -
      -
      - samples
      - at least 36 of 40
      - extracted
    * - Least gain of the mismatch samples, 1.14 V, -40 C and 85 C
-     - 4.88 (85 C)
+     - 4.70 (85 C)
      -
-     - 9.75 (-40 C)
+     - 9.81 (-40 C)
      - dB
      - at least 1 (own row)
      - extracted
    * - Supply current spread of the mismatch samples, sigma over mean
-     - 3.4 (85 C)
+     - 3.3 (85 C)
      -
-     - 3.9 (-40 C)
+     - 3.8 (-40 C)
      - %
      - at most 4 (own row)
      - extracted
    * - Bias start-up after a 1 ns supply ramp, LO off
-     - 46 (fast_cold)
+     - 53 (fast_cold)
      - 69
-     - 85 (slow_cold)
+     - 96 (slow_cold)
      - ns
      - at most 200 (own row)
      - extracted
    * - iref pin peak during start-up
-     - 0.79 (fast_cold)
-     - 0.87
-     - 0.95 (slow_cold)
+     - 0.32 (fast_hot)
+     - 0.37
+     - 0.42 (slow_cold)
      - V
      -
+     - extracted
+   * - Supply current with iref at 0 from power-up, share of the operating point
+     - 0.24 (fast_hot)
+     - 0.34
+     - 0.50 (slow_cold)
+     - %
+     - at most 1 (own row)
+     - extracted
+   * - Supply current 9 to 10 us after iref is removed, share of the operating point
+     - 0.24 (fast_hot)
+     - 0.34
+     - 0.51 (slow_cold)
+     - %
+     - at most 1 (own row)
+     - extracted
+   * - Least rise of the supply current per 5 uA of iref, 0 to 150 uA
+     - 72 (slow_cold)
+     - 100
+     - 135 (fast_hot)
+     - uA
+     - at least 0 (own row)
      - extracted
    * - RMS phase error of the model
      - 0.83 (fast_cold)
@@ -365,22 +386,22 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      -
      - model
    * - Model against transistors, RMS phase error
-     - 0.08 (fast_hot)
+     - 0.07 (fast_hot)
      - 0.19
      - 0.19 (typical)
      - deg
      - at most 1.5
      - model, extracted
    * - Additive noise floor at -9 dBm output
-     - -142.2 (slow_cold)
-     - -139.9
-     - -137.8 (fast_hot)
+     - -142.1 (slow_hot)
+     - -139.8
+     - -138.1 (fast_hot)
      - dBc/Hz
      -
      - model (.noise)
    * - Additive noise floor at -25 dBm LO input
-     - -135.1 (fast_cold)
-     - -132.0
+     - -135.2 (fast_cold)
+     - -132.1
      - -130.2 (slow_hot)
      - dBc/Hz
      -
@@ -400,7 +421,7 @@ The figures below come from ``signoff run signoff/denvmod.toml`` in the CI run o
      -
      - model
 
-The mismatch figures come from the 40 fixed-seed samples at typical process and 1.14 V, at -40 C and at 85 C. Every sample keeps its RMS phase error within 6 deg (0.43 to 2.80 deg at -40 C, 0.41 to 2.51 deg at 85 C) and its least gain at 1 dB or more (6.66 to 9.75 dB at -40 C, 4.88 to 7.34 dB at 85 C). The supply current, state 0 with no LO, has a mean of 10.07 mA and a sigma of 3.9% of it at -40 C, and a mean of 14.23 mA and a sigma of 3.4% at 85 C. The least V_CE of 0.366 V at slow_hot belongs to the bias network's Widlar stage, whose emitter sits 0.13 V above vss. At slow_cold, where the specification sets the floor, the least is 0.428 V. The load-to-settled time runs from the load edge to the point where the output phase stays within its settled window, with the whole circuit and the gate-level logic in ngspice at 5 ps trapezoidal steps. Runs at 2 ps are given in section Settling after a load.
+The mismatch figures come from the 40 fixed-seed samples at typical process and 1.14 V, at -40 C and at 85 C. Every sample keeps its RMS phase error within 6 deg (0.43 to 2.78 deg at -40 C, 0.41 to 2.52 deg at 85 C) and its least gain at 1 dB or more (6.69 to 9.81 dB at -40 C, 4.70 to 7.09 dB at 85 C). The supply current, state 0 with no LO, has a mean of 10.36 mA and a sigma of 3.8% of it at -40 C, and a mean of 14.25 mA and a sigma of 3.3% at 85 C. The 40-sample sigma itself spreads by about 11% from draw to draw, and 200 samples of an operating-point deck with the vga as a schematic gave 3.7% at -40 C (doc/failures.rst, section Supply spread of the fed-forward bias above 4%). The least V_CE of 0.397 V at slow_hot belongs to the bias network's Widlar stage, whose emitter sits about 0.1 V above vss. At slow_cold, where the specification sets the floor, the least is 0.426 V, at the vga collectors. The load-to-settled time runs from the load edge to the point where the output phase stays within its settled window, with the whole circuit and the gate-level logic in ngspice at 5 ps trapezoidal steps. Runs at 2 ps are given in section Settling after a load.
 
 The noise floor is a small-signal estimate from ``.noise`` of the whole circuit in state 0, with no LO drive, referred to the output carrier. ngspice has no periodic noise analysis, so noise that the LO swing folds into the band, and the noise of the LO source and of the mixer port, are not in it. The steering loss and the sidelobe rise are those of a four-element line at half-wavelength spacing, each element in the state of its progressive step with the model's phase and gain errors, against an ideal array and worst over the 16 steps (doc/model.rst).
 
@@ -435,6 +456,51 @@ The load current follows iref through the logarithm of the Widlar's density rati
 
 The RMS phase error moves by less than 0.01 deg over the three currents at both corners.
 
+Bias and iref
+-------------
+
+iref feeds only the nmos diode at its pin, and every bias current of the macro is copied forward from it. With iref at 0 the supply current falls to leakage and the bias network's own quiescent current, and it rises monotonically as iref rises from 0 to 150 uA. The iref_off bench holds iref at 0 for 10 us after a 1 ns ramp of vdd and of the iref source's supply, then turns it on for 2 us and removes it again for 10 us, with the LO off in state 0. It also sweeps iref from 150 uA down to 0 in 5 uA steps. The figures below come from the CI run of commit 995cc2c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating point at 100 uA (mA)
+     - iref at 0 from power-up (uA)
+     - iref removed, 9 to 10 us later (uA)
+     - Least rise of the supply per 5 uA of iref (uA)
+   * - typical
+     - 12.76
+     - 42.8
+     - 42.9
+     - 100
+   * - slow_cold
+     - 9.52
+     - 48.0
+     - 48.2
+     - 72
+   * - slow_hot
+     - 13.12
+     - 32.9
+     - 33.0
+     - 100
+   * - fast_cold
+     - 12.02
+     - 56.8
+     - 56.8
+     - 93
+   * - fast_hot
+     - 16.44
+     - 39.9
+     - 39.9
+     - 135
+
+The supply current with iref at 0 is at most 0.51% of the operating point (slow_cold), against the 1% of the rows iref_zero_start and iref_removed. Gating iref therefore turns a channel off, and an open iref pin leaves it off. Because the PTAT share follows the logarithm of iref, the supply current already reaches about half its operating point at 10 uA of iref, and iref only trims it near 100 uA.
+
+.. image:: iref_supply.png
+
+The iref pin sits at one V_GS of the input diode, 0.32 V (fast_hot) to 0.42 V (slow_cold) at 100 uA. It has no loop behind it, so it does not overshoot at start-up. When vdd and the iref source ramp together (startup bench), and when iref arrives 10 us after vdd (iref_off bench), the pin peaks at its settled voltage at every corner, 0.32 V to 0.42 V.
+
 Settling after a load
 ---------------------
 
@@ -443,7 +509,7 @@ The function bench was run at 2 ps trapezoidal steps at typical and slow_hot (``
 Power-up
 --------
 
-The bias network holds itself once started, and iref takes it out of its zero state. The startup bench ramps vdd and the supply of the iref source from 0 V in 1 ns with the LO off and every node at 0 V. The supply current came within 1% of its operating point and the bias line within 1 mV 46 ns (fast_cold) to 85 ns (slow_cold) after the start of the ramp, 69 ns at typical (CI run of commit 0554d94). Meanwhile the iref pin rose to 0.79 V (fast_cold) to 0.95 V (slow_cold) while iref charged the loop's compensation capacitor, and came back under its 0.75 V compliance 25 to 55 ns after the ramp.
+The startup bench ramps vdd and the supply of the iref source from 0 V in 1 ns with the LO off and every node at 0 V. The supply current came within 1% of its operating point and the bias line within 1 mV 53 ns (fast_cold) to 96 ns (slow_cold) after the start of the ramp, 69 ns at typical (CI run of commit 995cc2c). The iref pin rose straight to its settled voltage (section Bias and iref).
 
 The powerup bench (benches/powerup.sp, ``make powerup``) starts with every node at 0 V, ramps vdd and the supply of the iref source to the corner's value in 1 ns with rst_n asserted and the LO at the compression drive, and follows the output level over whole LO cycles. Its post step gives the power-up time as the end of the last cycle outside 0.5 dB of the settled level, and fails when the last two 48-cycle windows differ by more than 0.05 dB. No corner settled within the 64 ns of the bench as committed in b843617 (``make powerup`` on the extracted vga, with the single-instance reference of that commit and before the dump return), so no power-up time is given yet.
 
@@ -471,7 +537,7 @@ The powerup bench (benches/powerup.sp, ``make powerup``) starts with every node 
      - -20.4 dBV, falling from -13.2 dBV at 43 ns
      - -0.39
 
-fast_hot was not run to its end. The output stays off while the 100 uA of iref charges the 4 pF compensation capacitor on the iref pin and the bias line charges the decoupled load feeds (doc/failures.rst, section Slow power-up). A 128 ns run at slow_cold settled by the post's rule at 97.9 ns, but 7.9 dB below the level that the compression drive gives in the other benches, so its 4 ps steps are suspect and the figure is not given. The power-up time is therefore only known to exceed 51 ns, the latest turn-on seen.
+fast_hot was not run to its end. In the circuit of commit b843617 the output stayed off while the 100 uA of iref charged the 4 pF compensation capacitor on the iref pin and the bias line charged the decoupled load feeds (doc/failures.rst, section Slow power-up). The present bias network feeds that capacitor, now on the main reference's collector, from its whole PTAT current, and the powerup bench has not been run on it. A 128 ns run at slow_cold settled by the post's rule at 97.9 ns, but 7.9 dB below the level that the compression drive gives in the other benches, so its 4 ps steps are suspect and the figure is not given. The power-up time is therefore only known to exceed 51 ns, the latest turn-on seen.
 
 State logic timing
 ------------------
@@ -496,7 +562,7 @@ The router left 0 violations. The logic testbench found 0 failures on the RTL an
 Curves
 ------
 
-The curves are drawn by denvmod/plots.py (``make plots`` and ``make pattern``) from the runs that each names in its footer, on the extracted vga.
+The curves are drawn by denvmod/plots.py (``make plots`` and ``make pattern``) from the runs that each names in its footer, on the extracted vga. The phase, gain and constellation curves come from ``make curves`` and the array patterns from ``make pattern``, run from the tree of commit 1111e88 with documents, comments and the iref_off post step changed, none of which these runs use, so their footers read "with local changes". The mismatch histogram and the supply current against iref (section Bias and iref) come from the CI run of commit 995cc2c, whose circuit is the same.
 
 .. image:: states_phase.png
 
@@ -516,7 +582,7 @@ RMS phase error of the 80 mismatch samples at typical process and 1.14 V.
 
 .. image:: array_factor.png
 
-Patterns of the four-element array at five progressive steps, with the model's errors at typical from the model bench of the CI run, against the ideal array.
+Patterns of the four-element array at five progressive steps, with the model's errors at typical from a model run, against the ideal array.
 
 .. image:: vga_layout.png
 

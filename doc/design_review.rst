@@ -181,7 +181,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - iref does not control the bias. With iref held at 0 from a 1 ns supply ramp the macro starts by itself at fast_hot (14.81 mA, 89% of its operating point) and at slow_hot (from 8.5 us), and with iref removed after power-up it keeps 10.79 mA of 12.52 mA at typical and 7.50 of 9.20 at slow_cold. The Widlar loop has a gain near 48 at zero current and below 1 at its operating point. Case H2 and the datasheet said the opposite.
      - medium
      - The iref pin feeds an nmos diode. A copy of a quarter of iref, mirrored twice into a vbe reference of eight diode-connected npn13G2, is all that this reference carries, and a Widlar on it makes the PTAT current that is mirrored 16 times into the main reference. Nothing is mirrored back into either reference. A 250 kohm bleed on the vbe node keeps leakage from turning the chain on (doc/failures.rst).
-     - iref_zero_start, iref_removed and iref_monotonic rows at every corner (iref_off bench); the iref_off bench on commit 0a62982 reproduces the failing figures (0.891 at fast_hot from power-up, 0.862 removed at typical, 0.815 removed at slow_cold)
+     - iref_zero_start, iref_removed and iref_monotonic rows at every corner (iref_off bench): at most 0.0050 and 0.0051 of the operating point (slow_cold) and a least rise of 72 uA per 5 uA in the CI run of 995cc2c; the same bench on commit 0a62982 reproduces the failing figures (0.891 at fast_hot from power-up, 0.862 removed at typical, 0.815 removed at slow_cold)
    * - J2
      - Each states run solved 32 operating points by gmin stepping, 16 of them again inside sp, and the 85 states runs took about half of CI's CPU time.
      - low
@@ -191,7 +191,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - With iref arriving 5 us after vdd at slow_cold, the iref pin peaks at 1.03 V and stays above vdd - 0.4 V for 28 ns. The datasheet's 0.95 V covered only a common ramp.
      - low
      - The pin is an nmos diode, so it sits at one V_GS of the current that the source delivers and has no loop to overshoot. The datasheet gives the peak for both orders of arrival.
-     - iref_peak_v of the startup bench (common ramp) and iref_pin_peak_v of the iref_off bench (iref 10 us after vdd) at every corner
+     - iref_peak_v of the startup bench (common ramp) and iref_pin_peak_v of the iref_off bench (iref 10 us after vdd) at every corner: both equal the settled pin voltage, 0.32 to 0.42 V, in the CI run of 995cc2c
    * - K1
      - The states bench took its first V_CE from the iref pin, which in the new network is the gate of the nmos input diode, so the headroom row would read an nmos V_GS (0.38 V at slow_cold) as an npn V_CE and never read the main reference's collector.
      - medium
@@ -201,9 +201,9 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - The replica of the load base feed was sized when the old Widlar also drew its base current through it. In the new network it is about 9% short (5.63 against 6.21 kohm), so the loads run 1.5% (typical) to 2.4% (slow_hot) below the main reference's density, about -0.2 dB of gain at slow_hot.
      - low
      - The replica is 23.8 um long. The Widlar resistor was lengthened with it to hold the supply power under 16 mW at typical.
-     - gain row at slow_hot, supply_power row
+     - gain row at slow_hot (3.32 dB) and supply_power row (15.9 mW at typical) in the CI run of 995cc2c
    * - K3
-     - The load current now follows iref through the Widlar's logarithm, about 2.5% for 10% of iref against 1.3% before, and the datasheet, the README and several comments still described the old network (pin at 0.42 to 0.60 V, a share of 0.12 from iref, a self-biased start).
+     - The load current now follows iref through the Widlar's logarithm, about 2.4% for 10% of iref against 1.3% before, and the datasheet, the README and several comments still described the old network (pin at 0.42 to 0.60 V, a share of 0.12 from iref, a self-biased start).
      - low
      - The documents describe the new network and give the gain and the supply current against iref.
-     - make iref (datasheet, section Gain against iref)
+     - make iref on commit 1111e88: 3.02, 3.32 and 3.58 dB of least gain at slow_hot for 90, 100 and 110 uA (datasheet, section Gain against iref)

@@ -185,7 +185,7 @@ Cause
 Attempts
    The function bench at 5 ps trapezoidal steps took 16.4 CPU-min at typical against about 23 at 3 ps gear, with the same distance from a 1 ps run (1.53 deg, 0.19 dB), and was kept. The compress transients at 2 ps instead of 1 ps read the small-drive gain 2.1 dB low at slow_hot and a gain drop of -1.96 dB, and were not kept. For the operating points of the states bench, three gmin steps, source stepping alone and a gmin factor of 100 took 2.8 to 350 times as long as dynamic gmin stepping; node sets from the typical operating point cut one operating point from 0.70 to 0.23 CPU-s, but only with the internal gate, driver and thermal nodes of the extracted vga, which change with the state and have other names on the schematic, and without those nodes Newton failed and fell back to gmin stepping (2.3 CPU-s). None of these was kept.
 Fix
-   None that reaches 30 minutes. The item stands on signoff/pending with the wall time of the last CI run.
+   None reached 30 minutes until the states and stability benches read the operating point that sp solves, which halved the states runs (20.0 against 10.3 CPU-s at typical, 58.2 against 35.1 CPU-s at slow_hot, equal figures). The CI run of commit 995cc2c on a clean clone took 21.5 minutes wall and about 150 CPU-minutes on 8 cores with nothing beside it, and the item left signoff/pending. The function bench is still over its own line (signoff/pending, function_cpu_time).
 
 Slow power-up
 -------------
@@ -245,7 +245,7 @@ Cause
 Attempts
    A Widlar of 24 instances at a logarithm of 3.8 with ptat mirror devices of four times the gate area gave 4.10% on 200 samples, the chain alone 1.34%. The same with a vbe reference of eight instances at 6.25 uA, which brings the logarithm back to 3.1, gave 3.70%, the chain alone 1.09%.
 Fix
-   The second. The 40-sample row reads 3.75% at -40 C and 3.34% at 85 C on commit 1111e88. The loads and the main reference alone leave 3.3%, and only more reference instances at the loads' density of 107 uA an emitter would lower that, which the supply power aim of 16 mW at typical does not leave room for.
+   The second. The 40-sample row reads 3.75% at -40 C and 3.34% at 85 C in the CI run of commit 995cc2c. The loads and the main reference alone leave 3.3%, and only more reference instances at the loads' density of 107 uA an emitter would lower that, which the supply power aim of 16 mW at typical does not leave room for.
 
 DC sweep of iref from 0 at fast_cold
 ------------------------------------

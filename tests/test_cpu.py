@@ -98,3 +98,18 @@ def test_other_work_under_root_is_listed(tmp_path):
     cpu.sample(proc, root, processes, known)
     found = {(group, bench): seconds for group, bench, _, seconds in processes.values()}
     assert found == {("cells", "vga"): pytest.approx(8.0), ("other", "drc"): pytest.approx(3.0)}
+
+
+def test_command_bench_found_by_its_environment(tmp_path):
+    proc = tmp_path / "proc"
+    root = tmp_path / "out"
+    (root / "spec" / "flow" / "typical").mkdir(parents=True)
+    # a command bench runs from the project root; its children carry SIGNOFF_DIR
+    fake_process(proc, 30, 1, 2.0, tmp_path)
+    (proc / "30" / "environ").write_bytes(b"HOME=/x\0SIGNOFF_DIR=" + bytes(root / "spec/flow/typical") + b"\0")
+    fake_process(proc, 31, 1, 1.0, tmp_path)
+    (proc / "31" / "environ").write_bytes(b"SIGNOFF_DIR=/elsewhere/spec/flow/typical\0")
+    processes, known = {}, {}
+    cpu.sample(proc, root, processes, known)
+    found = {(group, bench, where): seconds for group, bench, where, seconds in processes.values()}
+    assert found == {("spec", "flow", "typical"): pytest.approx(2.0)}

@@ -27,25 +27,28 @@ The state table, the pin list and the figure definitions are those of the denvmo
 
 ## Results
 
-The figures come from the `signoff run` of commit 0554d94 on a clean clone (`.ci/run` with an empty HOME, exit 0, SIGNOFF PASS for both configurations). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers. The schematic runs of `make schematic` and `make mismatch_schematic` were last made on commit 7a4d3e3, before the present bias network, and are not repeated here.
+The figures come from the `signoff run` of commit 995cc2c on a clean clone (`.ci/run` with an empty HOME, exit 0, SIGNOFF PASS for both configurations). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers. The schematic runs of `make schematic` and `make mismatch_schematic` were last made on commit 7a4d3e3, before the present bias network, and are not repeated here.
 
 | Row | Limit | Extracted vga | Status |
 |---|---|---|---|
 | function_typical (states in sector) | at least 16 | 16 | met |
 | function (states in sector) | at least 16 | 16 at every corner | met |
-| rms_phase_error | at most 4 deg | 1.16 deg, fast_hot (0.93 to 1.16) | met |
+| rms_phase_error | at most 4 deg | 1.15 deg, fast_hot (0.93 to 1.15) | met |
 | rms_gain_error | at most 0.8 dB | 0.23 dB, fast_hot (0.18 to 0.23) | met |
-| gain | at least 0 dB | 3.25 dB, slow_hot (3.25 to 10.98) | met |
+| gain | at least 0 dB | 3.32 dB, slow_hot (3.32 to 11.25) | met |
 | input_reflection | at most -10 dB | -16.3 dB, slow_hot (-20.4 to -16.3) | met |
-| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.43 to 2.80 deg) and at 85 C (0.41 to 2.51 deg) | met |
-| gain_mismatch (least gain of every sample, own row) | at least 1 dB | 4.88 dB, 85 C sample 5 (6.66 to 9.75 dB at -40 C, 4.88 to 7.34 dB at 85 C) | met |
-| supply_spread (sigma over mean of the supply current, own row) | at most 0.04 | 0.039 at -40 C, 0.034 at 85 C | met |
+| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.43 to 2.78 deg) and at 85 C (0.41 to 2.52 deg) | met |
+| gain_mismatch (least gain of every sample, own row) | at least 1 dB | 4.70 dB, 85 C sample 32 (6.69 to 9.81 dB at -40 C, 4.70 to 7.09 dB at 85 C) | met |
+| supply_spread (sigma over mean of the supply current, own row) | at most 0.04 | 0.038 at -40 C, 0.033 at 85 C | met |
 | compression (gain drop) | at most 1 dB | 0.11 dB, slow_hot (0.04 to 0.11) | met |
-| supply_power | at most 29 mW | 15.6 mW, typical | met |
-| npn_headroom (least V_CE) | at least 0.3 V | 0.428 V, slow_cold | met |
-| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 97.9 deg, fast_cold (97.9 to 118.8) | met |
-| bias_startup (supply within 1% and line within 1 mV after a 1 ns ramp, own row) | at most 200 ns | 84.8 ns, slow_cold (45.9 to 84.8) | met |
-| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | 0.19 deg, typical (0.08 to 0.19) | met |
+| supply_power | at most 29 mW | 15.9 mW, typical | met |
+| npn_headroom (least V_CE) | at least 0.3 V | 0.426 V, slow_cold | met |
+| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 79.2 deg, slow_cold (79.2 to 103.8) | met |
+| bias_startup (supply within 1% and line within 1 mV after a 1 ns ramp, own row) | at most 200 ns | 95.8 ns, slow_cold (52.8 to 95.8) | met |
+| iref_zero_start (supply with iref at 0 from power-up over the operating point, own row) | at most 0.01 | 0.0050, slow_cold (0.0024 to 0.0050) | met |
+| iref_removed (supply 9 to 10 us after iref is removed over the operating point, own row) | at most 0.01 | 0.0051, slow_cold (0.0024 to 0.0051) | met |
+| iref_monotonic (least rise of the supply per 5 uA of iref from 0 to 150 uA, own row) | at least 0 | 72 uA, slow_cold (72 to 135) | met |
+| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | 0.19 deg, typical (0.07 to 0.19) | met |
 | logic_bench (failures, RTL and gates) | 0 | 0 | met |
 | logic_reset (outputs unknown after reset) | 0 | 0 | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.133 ns, 0.299 ns | met |
@@ -55,9 +58,31 @@ The figures come from the `signoff run` of commit 0554d94 on a clean clone (`.ci
 | common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0007, slow_hot | met |
 | stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | 1.023, fast_cold (1.023 to 1.029) | met |
 
-The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain at slow_hot rose from 1.74 dB (commit b0d69f0) to 3.25 dB, and the least gain spans 7.73 dB over the corners against 9.9 dB before, still more than the 7 dB aimed at (signoff/pending). The least gain moves from 3.09 dB to 3.40 dB at slow_hot for iref from 90 to 110 uA (doc/datasheet.rst, section Gain against iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold). The model's additive noise floor lies between -142.2 and -137.8 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.10 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
+The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 7.94 dB over the corners, from 3.32 dB at slow_hot to 11.25 dB at fast_cold, against the 7 dB aimed at (signoff/pending). iref sets the operating point through the logarithm of the PTAT stage, so 90 and 110 uA give 3.02 and 3.58 dB of least gain at slow_hot (doc/datasheet.rst, section Gain against iref), and with iref at 0 the macro draws at most 0.51% of its operating current (section Bias and iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench found every state settled within 1.89 ns of its load edge (recovery_ns at slow_cold). The model's additive noise floor lies between -142.1 and -138.1 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.10 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
 
-The run took longer than the 30 minutes that CI aims at. A second `.ci/run` of the same commit on a clean clone with nothing beside it took 46.0 minutes wall time and 323 CPU-minutes on 8 cores, with the same figures (the first took 51.9 minutes beside two function runs at 2 ps). Summed over their runs, the 85 states runs took 144 minutes (a median of 2.3 minutes a run at 85 C and 1.0 at -40 C), the five function runs 96 and the five compress runs 37, where the time budget of the plan gives the first two 43 and 60 CPU-minutes. The CPU time of the function and states benches, the function bench's distance from a finer run and the wall time stand on signoff/pending, with the attempts in doc/failures.rst. At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and the power-up bench, last run before the present bias, found no corner settled 64 ns after the supply ramp, so no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
+### Run time
+
+The whole `.ci/run` took 21.5 minutes wall time on 8 cores with nothing beside it, of which the two `signoff run` side by side took 20.3 minutes. `make test` samples the CPU time of every process that works in a bench's run folder (denvmod/cpu.py, every 0.5 s) and prints it after the logs. In that run:
+
+| Bench | Runs | CPU-min | Line of the CPU budget (CPU-min) |
+|---|---|---|---|
+| function | 5 | 60.3 | 30 (co-simulated, signoff/pending) |
+| states | 85 | 44.2 | 50 |
+| compress | 5 | 21.2 | 25 |
+| model | 5 | 5.4 | |
+| power | 1 | 4.0 | |
+| iref_off | 5 | 3.7 | |
+| stability | 5 | 2.0 | |
+| startup | 5 | 1.6 | |
+| bias_loop | 5 | 1.5 | |
+| common_mode | 5 | 0.7 | |
+| model to common_mode together | | 18.9 | 30 |
+| flow and logic | 2 | 0.0 in that run, 0.9 or more alone (see below) | not listed |
+| weights and DRC of the vga configuration | 6 | 1.4 | 10 |
+| faults | 4 | 3.6 | 15 |
+| all that run charged | 139 | 149.7 | about 180 |
+
+A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s, which matters only for the flow, whose hundreds of short processes the sampler mostly misses. The sampler of that run found no flow process at all, because command benches run from the project's root. It now also reads SIGNOFF_DIR from each process's environment, and a separate `signoff sim` of the flow and logic benches was charged 0.9 CPU-min that way, against 1.6 CPU-min that /usr/bin/time gave for the whole command. The states runs take 31 CPU-s each on average (0.52 CPU-min, against the 0.6 of the budget), because each now solves the operating point that sp keeps (`.option keepopinfo`) instead of a second one. The function bench alone is over its line, until it is co-simulated (signoff/pending, function_cpu_time). At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
 
 ## Set-up
 
@@ -65,7 +90,7 @@ Two commands do everything on a machine with the IHP SG13G2 kit under `PDK_ROOT`
 
 ```
 make        # Python packages, sizing tables, gate-level logic, state table, the drawn vga, and every bench at typical with its figures
-make test   # pytest, then signoff run on each configuration in signoff/, side by side
+make test   # pytest, then signoff run on each configuration in signoff/, side by side, and the CPU time of each bench
 ```
 
 Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, pytest, gdstk, matplotlib, pillow) into a virtual environment under build/venv first. `.ci/run` installs python3-venv where it is missing, checks that the tools above are there, runs `make build` (packages, tables, logic, wire-loaded schematic, the vga's GDS and the state table) and `make test`, and prints signoff/pending.
