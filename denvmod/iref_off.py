@@ -55,16 +55,8 @@ def drive_edges(time, drive):
 
 
 def transient(wave, supply_op_ma):
-    time = np.asarray(wave["time"], dtype=float)
-    current = np.asarray(wave["supply_ma"], dtype=float)
-    iref = np.asarray(wave["iref_v"], dtype=float)
-    drive = np.asarray(wave["drive_ua"], dtype=float)
-
     # waveform and reference checks
-    if not all(np.all(np.isfinite(column)) for column in (time, current, iref, drive)):
-        raise post.PostError("the waveform holds a value that is not a number")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise post.PostError("time does not rise through the waveform")
+    time, current, iref, drive = post.waveform(wave, ("supply_ma", "iref_v", "drive_ua"))
     check_operating_point(supply_op_ma)
 
     # windows before iref arrives, while it is on and after it is removed

@@ -113,6 +113,13 @@ def save(figure, path):
     Image.open(buffer).convert("RGB").quantize(colors=COLOURS, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
 
 
+def finish(figure, run, path):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, run)
+    save(figure, path)
+    return [path]
+
+
 def band_shade(axis):
     axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9", zorder=0)
 
@@ -267,11 +274,7 @@ def plot_iref(out, target_folder):
     axis.set_title("Supply current against iref, state 0, no LO, DC sweep", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, run)
-    path = Path(target_folder) / "iref_supply.png"
-    save(figure, path)
-    return [path]
+    return finish(figure, run, Path(target_folder) / "iref_supply.png")
 
 
 def model_s21(out, corner="typical", frequency=FREQUENCY_HZ):
@@ -307,11 +310,7 @@ def plot_array(out, target_folder, corner="typical"):
     axis.set_title(f"Four elements at half a wavelength, model at {corner}, 24.125 GHz (dashed: ideal)", fontsize=10)
     axis.legend(fontsize=8, loc="lower center", ncol=len(ARRAY_STEPS))
     axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, run)
-    path = Path(target_folder) / "array_factor.png"
-    save(figure, path)
-    return [path]
+    return finish(figure, run, Path(target_folder) / "array_factor.png")
 
 
 def main(argv=None):

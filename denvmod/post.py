@@ -5,9 +5,21 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 
 class PostError(RuntimeError):
     pass
+
+
+def waveform(wave, columns):
+    """The named columns of a transient as float arrays, all finite, over a rising time axis."""
+    arrays = [np.asarray(wave[name], dtype=float) for name in ("time", *columns)]
+    if not all(np.all(np.isfinite(column)) for column in arrays):
+        raise PostError("the waveform holds a value that is not a number")
+    if arrays[0].size < 2 or np.any(np.diff(arrays[0]) <= 0):
+        raise PostError("time does not rise through the waveform")
+    return arrays
 
 
 def printed(folder, name):

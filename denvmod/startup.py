@@ -41,16 +41,8 @@ def last_above(time, value, level):
 
 
 def startup(wave, supply_op_ma, line_op_v):
-    time = np.asarray(wave["time"], dtype=float)
-    current = np.asarray(wave["supply_ma"], dtype=float)
-    line = np.asarray(wave["line_v"], dtype=float)
-    iref = np.asarray(wave["iref_v"], dtype=float)
-
     # waveform and reference checks
-    if not all(np.all(np.isfinite(column)) for column in (time, current, line, iref)):
-        raise post.PostError("the waveform holds a value that is not a number")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise post.PostError("time does not rise through the waveform")
+    time, current, line, iref = post.waveform(wave, ("supply_ma", "line_v", "iref_v"))
     if time[0] < 0 or time[0] > RAMP_S:
         raise post.PostError(f"the waveform starts at {time[0] * 1e9:.3g} ns, not within the supply ramp")
     if not (np.isfinite(supply_op_ma) and supply_op_ma > 0 and np.isfinite(line_op_v)):
