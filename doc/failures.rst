@@ -185,7 +185,7 @@ Cause
 Attempts
    The function bench at 5 ps trapezoidal steps took 16.4 CPU-min at typical against about 23 at 3 ps gear, with the same distance from a 1 ps run (1.53 deg, 0.19 dB), and was kept. The compress transients at 2 ps instead of 1 ps read the small-drive gain 2.1 dB low at slow_hot and a gain drop of -1.96 dB, and were not kept. For the operating points of the states bench, three gmin steps, source stepping alone and a gmin factor of 100 took 2.8 to 350 times as long as dynamic gmin stepping; node sets from the typical operating point cut one operating point from 0.70 to 0.23 CPU-s, but only with the internal gate, driver and thermal nodes of the extracted vga, which change with the state and have other names on the schematic, and without those nodes Newton failed and fell back to gmin stepping (2.3 CPU-s). None of these was kept.
 Fix
-   None reached 30 minutes until the states and stability benches read the operating point that sp solves, which halved the states runs (20.0 against 10.3 CPU-s at typical, 58.2 against 35.1 CPU-s at slow_hot, equal figures). The CI run of commit 995cc2c on a clean clone took 21.5 minutes wall and about 150 CPU-minutes on 8 cores with nothing beside it, and the item left signoff/pending. The function bench is still over its own line (signoff/pending, function_cpu_time).
+   None reached 30 minutes until the states and stability benches read the operating point that sp solves, which halved the states runs (20.0 against 10.3 CPU-s at typical, 58.2 against 35.1 CPU-s at slow_hot, equal figures). The CI runs of commits 995cc2c and 6ba85fa on clean clones took 21.5 and 19.8 minutes wall and about 150 and 135 CPU-minutes on 8 cores with nothing beside them, and the item left signoff/pending. The function bench is still over its own line (signoff/pending, function_cpu_time).
 
 Slow power-up
 -------------

@@ -62,27 +62,27 @@ The model rows, the logic rows and the flow rows are judged on the model, the Ic
 
 ### Run time
 
-The whole `.ci/run` took 21.5 minutes wall time on 8 cores with nothing beside it, of which the two `signoff run` side by side took 20.3 minutes. `make test` samples the CPU time of every process that works in a bench's run folder (denvmod/cpu.py, every 0.5 s) and prints it after the logs. In that run:
+The figures above come from the CI run of commit 995cc2c. `.ci/run` was repeated on a clean clone of commit 6ba85fa, which changes only documents, the post steps' shared checks and the CPU sampler, and every figure of both configurations came out the same. That run took 19.8 minutes wall time on 8 cores with nothing beside it, of which the two `signoff run` side by side took 18.7 minutes. `make test` samples the CPU time of every process that works in a bench's run folder or carries its SIGNOFF_DIR (denvmod/cpu.py, every 0.5 s) and prints it after the logs. In that run:
 
 | Bench | Runs | CPU-min | Line of the CPU budget (CPU-min) |
 |---|---|---|---|
-| function | 5 | 60.3 | 30 (co-simulated, signoff/pending) |
-| states | 85 | 44.2 | 50 |
-| compress | 5 | 21.2 | 25 |
-| model | 5 | 5.4 | |
-| power | 1 | 4.0 | |
-| iref_off | 5 | 3.7 | |
-| stability | 5 | 2.0 | |
-| startup | 5 | 1.6 | |
-| bias_loop | 5 | 1.5 | |
+| function | 5 | 53.7 | 30 (co-simulated, signoff/pending) |
+| states | 85 | 39.0 | 50 |
+| compress | 5 | 17.1 | 25 |
+| model | 5 | 4.5 | |
+| iref_off | 5 | 3.6 | |
+| power | 1 | 3.4 | |
+| stability | 5 | 2.5 | |
+| startup | 5 | 1.5 | |
+| bias_loop | 5 | 1.3 | |
 | common_mode | 5 | 0.7 | |
-| model to common_mode together | | 18.9 | 30 |
-| flow and logic | 2 | 0.0 in that run, 0.9 or more alone (see below) | not listed |
+| model to common_mode together | | 17.5 | 30 |
+| flow and logic | 2 | 0.9 or more | not listed |
 | weights and DRC of the vga configuration | 6 | 1.4 | 10 |
-| faults | 4 | 3.6 | 15 |
-| all that run charged | 139 | 149.7 | about 180 |
+| faults | 4 | 5.4 | 15 |
+| all | 140 | 135.0 | about 180 |
 
-A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s, which matters only for the flow, whose hundreds of short processes the sampler mostly misses. The sampler of that run found no flow process at all, because command benches run from the project's root. It now also reads SIGNOFF_DIR from each process's environment, and a separate `signoff sim` of the flow and logic benches was charged 0.9 CPU-min that way, against 1.6 CPU-min that /usr/bin/time gave for the whole command. The states runs take 31 CPU-s each on average (0.52 CPU-min, against the 0.6 of the budget), because each now solves the operating point that sp keeps (`.option keepopinfo`) instead of a second one. The function bench alone is over its line, until it is co-simulated (signoff/pending, function_cpu_time). At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
+A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s. That matters only for the flow, whose hundreds of short processes the sampler mostly misses: a separate `signoff sim` of the flow and logic benches was charged 0.9 CPU-min, against 1.6 CPU-min that /usr/bin/time gave for the whole command. The states runs take 28 CPU-s each on average (0.46 CPU-min, against the 0.6 of the budget), because each now solves the operating point that sp keeps (`.option keepopinfo`) instead of a second one. The function bench alone is over its line, until it is co-simulated (signoff/pending, function_cpu_time). At 2 ps trapezoidal steps the function bench still sees the phase move by up to 2.2 deg over the last nanosecond of a 3 ns slot at slow_hot (doc/datasheet.rst, section Settling after a load), and no power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
 
 ## Set-up
 
