@@ -19,7 +19,7 @@ xseed seed seed vdd vdd sg13_lv_pmos w=10u l=1u
 xseed1 vbe seed vdd vdd sg13_lv_pmos w=10u l=1u
 xseed2 vbe seed vdd vdd sg13_lv_pmos w=10u l=1u
 
-* vbe reference, eight diode-connected instances at 6.25 uA an emitter
+* vbe reference, eight diode-connected instances at about 6 uA an emitter
 xvbe1 vbe vbe vss vss npn13G2 Nx=1
 xvbe2 vbe vbe vss vss npn13G2 Nx=1
 xvbe3 vbe vbe vss vss npn13G2 Nx=1
@@ -39,8 +39,9 @@ xbleed_vbe vbe vss vss rhigh w=0.5e-6 l=92e-6
 * a widlar on the vbe reference, 192 emitters at a 23rd of its density, puts 3.1 V_T across rw.
 * its 53 uA, mirrored 16 times, is the whole current of the main reference, so the loads follow
 * T/R, and iref through the logarithm. the widlar's and vbe reference's area mismatch reach the
-* loads divided by that logarithm, which is why both are large: 200 mismatch samples at -40 C
-* gave 1.1% of supply sigma from this chain, against 1.7% with 4 and 12 instances.
+* loads divided by that logarithm, which is why both are large: by difference of squares over
+* 200 mismatch samples at -40 C this chain adds about 1.1% of supply sigma, against 1.7% with
+* 4 and 12 instances.
 xw1 ptat vbe wemit vss npn13G2 Nx=8
 xw2 ptat vbe wemit vss npn13G2 Nx=8
 xw3 ptat vbe wemit vss npn13G2 Nx=8
@@ -87,7 +88,7 @@ xpo14 ref ptat vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xpo15 ref ptat vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xpo16 ref ptat vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 
-* main reference, eight instances at the loads' density of about 107 uA an emitter (npn13g2.csv, nx 1)
+* main reference, eight instances at the loads' density of about 106 uA an emitter (npn13g2.csv, nx 1)
 xref1 ref base vss vss npn13G2 Nx=1
 xref2 ref base vss vss npn13G2 Nx=1
 xref3 ref base vss vss npn13G2 Nx=1

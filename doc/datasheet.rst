@@ -499,7 +499,7 @@ The supply current with iref at 0 is at most 0.51% of the operating point (slow_
 
 .. image:: iref_supply.png
 
-The iref pin sits at one V_GS of the input diode, 0.32 V (fast_hot) to 0.42 V (slow_cold) at 100 uA. It has no loop behind it, so it does not overshoot at start-up. When vdd and the iref source ramp together (startup bench), and when iref arrives 10 us after vdd (iref_off bench), the pin peaks at its settled voltage at every corner, 0.32 V to 0.42 V.
+The iref pin sits at one V_GS of the input diode, 0.32 V (fast_hot) to 0.42 V (slow_cold) at 100 uA. It has no loop behind it, so it does not overshoot at start-up. When vdd and the iref source ramp together (startup bench), and when iref arrives 10 us after vdd (iref_off bench), the pin peaks within 0.3 mV of its settled voltage at every corner, 0.32 V to 0.42 V (CI run of commit 995cc2c).
 
 Settling after a load
 ---------------------
@@ -591,7 +591,7 @@ The drawn vga cell, 162.5 um by 27.7 um (doc/vga_layout.rst).
 Application notes
 -----------------
 
-iref must come from a PMOS current source on vdd of 100 uA. The pin is the gate of an nmos diode and sits at 0.29 V to 0.42 V over the corners at 100 uA, so a source with 0.7 V of headroom at 1.14 V serves. iref sets the operating point and turns the macro on and off. A change of iref by 10% moves the supply current by about 2.4% and the least gain by about 0.3 dB (section Gain against iref), and the rppd sheet resistance sets the PTAT share, so the currents also follow the resistor corner. With iref at 0 the supply current stays under 1% of its operating point at every corner, whether iref is absent from power-up or removed later (section Bias and iref), so gating iref turns a channel off. An open iref pin therefore shows as a channel that draws no current.
+iref must come from a PMOS current source on vdd of 100 uA. The pin is the gate of an nmos diode and sits at 0.32 V to 0.42 V over the corners at 100 uA, so a source with 0.7 V of headroom at 1.14 V serves. iref sets the operating point and turns the macro on and off. A change of iref by 10% moves the supply current by about 2.4% and the least gain by about 0.3 dB (section Gain against iref), and the rppd sheet resistance sets the PTAT share, so the currents also follow the resistor corner. With iref at 0 the supply current stays under 1% of its operating point at every corner, whether iref is absent from power-up or removed later (section Bias and iref), so gating iref turns a channel off. An open iref pin therefore shows as a channel that draws no current.
 
 The LO input is DC-grounded through the shunt inductor Lin and DC-blocked inside. It must be driven from 100 ohm differential. The compression figure holds at the drive that gives -9 dBm at the output at small-signal gain, that is an available input power of -21.7 dBm (fast_cold) to -11.5 dBm (slow_hot), and -16.2 dBm at typical. Below it the output follows the input linearly, and the noise floor referred to the carrier rises as the drive falls (-129.7 dBc/Hz at worst at a -25 dBm input).
 

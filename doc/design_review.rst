@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. The circuit of commit 0a62982 was read and run at the limits of its bias network, which gave cases J1 to J3. The bias network that replaced it feeds its PTAT share forward from a reference that iref alone feeds. Its netlist was read by a reviewer who had no part in it, from the kit's model files and the DC operating points used to size it and without simulation, which gave cases K1 to K3. The iref_off bench ran on the same netlist in the meantime and found a leakage path that the reading had missed (doc/failures.rst, section Leakage start of the fed-forward bias). Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. The circuit of commit 0a62982 was read and run at the limits of its bias network, which gave cases J1 to J3. The bias network that replaced it feeds its PTAT share forward from a reference that iref alone feeds. Its netlist was read by a reviewer who had no part in it, from the kit's model files and the DC operating points used to size it and without simulation, which gave cases K1 to K3. That reading was of the first sizing. The leakage bleed, the larger vbe reference and Widlar and the larger ptat mirror devices came after it and were not read apart from their design, only simulated. The iref_off bench ran on the same netlist in the meantime and found a leakage path that the reading had missed (doc/failures.rst, section Leakage start of the fed-forward bias). Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - With iref arriving 5 us after vdd at slow_cold, the iref pin peaks at 1.03 V and stays above vdd - 0.4 V for 28 ns. The datasheet's 0.95 V covered only a common ramp.
      - low
      - The pin is an nmos diode, so it sits at one V_GS of the current that the source delivers and has no loop to overshoot. The datasheet gives the peak for both orders of arrival.
-     - iref_peak_v of the startup bench (common ramp) and iref_pin_peak_v of the iref_off bench (iref 10 us after vdd) at every corner: both equal the settled pin voltage, 0.32 to 0.42 V, in the CI run of 995cc2c
+     - iref_peak_v of the startup bench (common ramp) and iref_pin_peak_v of the iref_off bench (iref 10 us after vdd) at every corner: both within 0.3 mV of the settled pin voltage, 0.32 to 0.42 V, in the CI run of 995cc2c
    * - K1
      - The states bench took its first V_CE from the iref pin, which in the new network is the gate of the nmos input diode, so the headroom row would read an nmos V_GS (0.38 V at slow_cold) as an npn V_CE and never read the main reference's collector.
      - medium

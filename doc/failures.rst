@@ -185,7 +185,7 @@ Cause
 Attempts
    The function bench at 5 ps trapezoidal steps took 16.4 CPU-min at typical against about 23 at 3 ps gear, with the same distance from a 1 ps run (1.53 deg, 0.19 dB), and was kept. The compress transients at 2 ps instead of 1 ps read the small-drive gain 2.1 dB low at slow_hot and a gain drop of -1.96 dB, and were not kept. For the operating points of the states bench, three gmin steps, source stepping alone and a gmin factor of 100 took 2.8 to 350 times as long as dynamic gmin stepping; node sets from the typical operating point cut one operating point from 0.70 to 0.23 CPU-s, but only with the internal gate, driver and thermal nodes of the extracted vga, which change with the state and have other names on the schematic, and without those nodes Newton failed and fell back to gmin stepping (2.3 CPU-s). None of these was kept.
 Fix
-   None reached 30 minutes until the states and stability benches read the operating point that sp solves, which halved the states runs (20.0 against 10.3 CPU-s at typical, 58.2 against 35.1 CPU-s at slow_hot, equal figures). The CI runs of commits 995cc2c and 6ba85fa on clean clones took 21.5 and 19.8 minutes wall and about 150 and 135 CPU-minutes on 8 cores with nothing beside them, and the item left signoff/pending. The function bench is still over its own line (signoff/pending, function_cpu_time).
+   None reached 30 minutes until the states and stability benches read the operating point that sp solves, which cut the CPU time of a states run by 40 to 50% (20.0 against 10.3 CPU-s at typical, 58.2 against 35.1 CPU-s at slow_hot, equal figures). The CI runs of commits 995cc2c and 6ba85fa on clean clones took 21.5 and 19.8 minutes wall and about 150 and 135 CPU-minutes on 8 cores with nothing beside them, and the item left signoff/pending. The function bench is still over its own line (signoff/pending, function_cpu_time).
 
 Slow power-up
 -------------
@@ -234,16 +234,16 @@ Symptom
 Cause
    With the pin at 0 V the copy transistor of the input diode (10 um by 2 um) still carries 150 nA at fast_hot, because its drain sits 1.13 V up on the seed diode. The seed mirror doubles it into the vbe reference, the Widlar copies that 19 times near zero current (its area ratio of 24, with no drop across its resistor), the ptat mirror 16 times and the loads about 14 times. The reading of the netlist before the runs had put the subthreshold leakage at 0.3 to 2 nA a device and missed the copy's drain voltage.
 Fix
-   A 250 kohm rhigh bleed from the vbe node to vss holds it at 60 mV on that leakage, and the supply at 36 uA with iref at 0 at fast_hot (DC operating point). It takes about 3 uA of the 50 uA that feed the vbe reference at the operating point, which a 1.5% longer Widlar resistor makes up.
+   A 250 kohm rhigh bleed from the vbe node to vss held it at 60 mV on that leakage, and the supply at 36 uA with iref at 0 at fast_hot (DC operating point of that sizing). It takes about 3 uA of the 50 uA that feed the vbe reference at the operating point, which a Widlar resistor 1.3% shorter made up in that sizing. The network as built gives 0.24% of its operating point with iref at 0 at fast_hot (iref_off bench, CI run of 995cc2c).
 
 Supply spread of the fed-forward bias above 4%
 ----------------------------------------------
 Symptom
    The fed-forward network with a vbe reference of four instances at 12.5 uA, a Widlar of twelve Nx=8 instances and a ptat mirror of 10 um by 0.5 um devices spread the supply current over the 40 fixed-seed samples with a sigma of 4.94% of its mean at -40 C and 4.29% at 85 C (states bench, vga extracted), against 4%. Every other mismatch row held.
 Cause
-   The operating-point deck run on 200 samples at typical, 1.14 V and -40 C (schematic vga) split the sigma of 3.81% into 1.97% from the loads alone, 2.67% from the eight instances of the main reference and 1.74% from the fed-forward chain, whose vbe reference and Widlar area errors reach the loads divided by the logarithm of their density ratio (3.1). The same deck gives 4.30% for the network of commit 0a62982, whose 40-sample row read 3.9%. A 40-sample sigma spreads by about 11% from draw to draw, and a change of netlist deals every draw anew, so the row can only be trusted with margin.
+   The operating-point deck run on 200 samples at typical, 1.14 V and -40 C (schematic vga) gave a sigma of 3.81%. Runs with the mismatch of parts of the bias network switched off (mm_ok=0, which also deals the draws anew) put about 1.97% on the loads alone, 2.67% on the eight instances of the main reference and 1.74% on the fed-forward chain, each by difference of squares, whose vbe reference and Widlar area errors reach the loads divided by the logarithm of their density ratio (3.1). The same deck gives 4.30% for the network of commit 0a62982, whose 40-sample row read 3.9%. A 40-sample sigma spreads by about 11% from draw to draw, and a change of netlist deals every draw anew, so the row can only be trusted with margin.
 Attempts
-   A Widlar of 24 instances at a logarithm of 3.8 with ptat mirror devices of four times the gate area gave 4.10% on 200 samples, the chain alone 1.34%. The same with a vbe reference of eight instances at 6.25 uA, which brings the logarithm back to 3.1, gave 3.70%, the chain alone 1.09%.
+   A Widlar of 24 instances at a logarithm of 3.8 with ptat mirror devices of four times the gate area gave 4.10% on 200 samples, the chain alone about 1.34% by difference of squares. The same with a vbe reference of eight instances at 6.25 uA, which brings the logarithm back to 3.1, gave 3.70%, the chain alone 1.09%.
 Fix
    The second. The 40-sample row reads 3.75% at -40 C and 3.34% at 85 C in the CI run of commit 995cc2c. The loads and the main reference alone leave 3.3%, and only more reference instances at the loads' density of 107 uA an emitter would lower that, which the supply power aim of 16 mW at typical does not leave room for.
 
