@@ -562,7 +562,7 @@ The router left 0 violations. The logic testbench found 0 failures on the RTL an
 Curves
 ------
 
-The curves are drawn by denvmod/plots.py (``make plots`` and ``make pattern``) from the runs that each names in its footer, on the extracted vga. The phase, gain and constellation curves come from ``make curves`` and the array patterns from ``make pattern``, run from the tree of commit 1111e88 with documents, comments and the iref_off post step changed, none of which these runs use, so their footers read "with local changes". The mismatch histogram and the supply current against iref (section Bias and iref) come from the CI run of commit 995cc2c, whose circuit is the same.
+The curves are drawn by denvmod/plots.py (``make plots`` and ``make pattern``) from the runs that each names in its footer, on the extracted vga. The phase, gain and constellation curves come from ``make curves`` and the array patterns from ``make pattern``, run from the tree of commit 1111e88 with documents, comments and the iref_off post step changed, none of which these runs use, so their footers read "with local changes". The mismatch histogram and the supply current against iref (section Bias and iref) come from the CI run of commit 995cc2c, whose circuit is the same. Since commit 1111e88 the netlists of cells/ have changed only in their comments, so every curve shows the present circuit.
 
 .. image:: states_phase.png
 
