@@ -6,7 +6,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
 .PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic \
-	powerup curves plots iref function_accuracy function_gates
+	powerup lo_window curves plots iref function_accuracy function_gates
 
 all: build typical
 
@@ -145,9 +145,21 @@ GATES_RUN = signoff sim benches/datasheet.toml function function_gates --corner 
 SWEEP_RUN = signoff sim benches/datasheet.toml sweep --corner typical,slow_hot --samples 0 -j $(JOBS) --out build/datasheet/sweep
 STATES_RUN = signoff sim benches/datasheet.toml states --samples 0 -j $(JOBS) --out build/datasheet/states
 
+# large-signal states at slow_hot, typical and fast_cold and device voltages at every corner, over
+# a sweep of lo input, and the window and absolute maximum that the sweep leaves
+LO_LEVELS ?= -13,-12,-11,-9,-7,-5,-4
+WINDOW_FUNCTION_RUN = signoff sim benches/datasheet.toml function --corner slow_hot,typical,fast_cold --at lo_dbm=$(LO_LEVELS) --samples 0 -j $(JOBS) --out build/datasheet/lo_window/function
+WINDOW_OVERDRIVE_RUN = signoff sim benches/datasheet.toml overdrive --at lo_dbm=$(LO_LEVELS) --samples 0 -j $(JOBS) --out build/datasheet/lo_window/overdrive
+
+lo_window: logic layout
+	$(call timed_run,build/datasheet/lo_window/function,$(WINDOW_FUNCTION_RUN),extracted vga)
+	$(call timed_run,build/datasheet/lo_window/overdrive,$(WINDOW_OVERDRIVE_RUN),extracted vga)
+	$(PYTHON) -m denvmod.window build/datasheet/lo_window/function build/datasheet/lo_window/overdrive \
+	  build/datasheet/lo_window/window.csv > build/datasheet/lo_window/window.txt; \
+	status=$$?; cat build/datasheet/lo_window/window.txt; exit $$status
+
 powerup: logic layout
-	$(POWERUP_RUN)
-	$(call record_run,build/datasheet/powerup,$(POWERUP_RUN),extracted vga)
+	$(call timed_run,build/datasheet/powerup,$(POWERUP_RUN),extracted vga)
 
 # gain against iref at typical and slow_hot
 iref: logic layout
@@ -188,12 +200,14 @@ curves: logic layout
 	$(STATES_RUN)
 	$(call record_run,build/datasheet/states,$(STATES_RUN),extracted vga)
 
-# PNG curves of doc/ from the runs of make curves, a mismatch run and the iref_off runs of make test
+# PNG curves of doc/ from the runs of make curves and make lo_window, a mismatch run and the iref_off runs of make test
 MISMATCH ?= build/mismatch_schematic
 IREF ?= build/signoff/denvmod
+WINDOW ?= build/datasheet/lo_window
 
 plots: $(VENV)/.done
-	$(PYTHON) -m denvmod.plots --sweep build/datasheet/sweep --states build/datasheet/states --mismatch $(MISMATCH) --iref $(IREF) --out doc
+	$(PYTHON) -m denvmod.plots --sweep build/datasheet/sweep --states build/datasheet/states --mismatch $(MISMATCH) --iref $(IREF) \
+	  --window $(WINDOW) --out doc
 
 # state table of the logic bench, from the model's weight list
 .PHONY: table

@@ -27,7 +27,7 @@ iin_n 0 sum_n dc 0 ac -0.5 sin(0 0 {fc} 0 0 180)
 ikick_p 0 sum_p dc 0 pulse(0 0 10p 2p 2p 6p 1)
 ikick_n 0 sum_n dc 0 pulse(0 0 10p 2p 2p 6p 1)
 
-xdriver sum_p sum_n out_p out_n vb_drv 0 driver
+xdriver sum_p sum_n out_p out_n vb_drv vb_vga vdd 0 driver
 
 * output tanks and mixer lo port
 lout_p vdd out_p_coil {lout}

@@ -7,7 +7,9 @@ vdd vdd 0 {vdd}
 .model stimulus d_source input_file="$ROOT/benches/function_stimulus.txt"
 astimulus [d_clk d_rst_n d_load d_state3 d_state2 d_state1 d_state0] stimulus
 
-* lo port, -25 dBm available, and mixer load
+* lo port and mixer load, -25 dBm available unless a sweep sets lo_dbm
+.param lo_dbm = -25
+.csparam lo_dbm_v = {lo_dbm}
 vlo lo_p lo_n dc 0 sin(0 50.3m 24.125e9) portnum 1 z0 100
 vout out_p out_n dc 0 portnum 2 z0 100
 cmixer out_p out_n 60f
@@ -22,6 +24,9 @@ cmixer out_p out_n 60f
 set xtrtol=50
 set wr_singlescale
 set wr_vecnames
+let lo_amplitude = sqrt(8 * 100 * 1e-3 * 10^(lo_dbm_v / 10))
+alter @vlo[sin] = [ 0 $&lo_amplitude 24.125e9 ]
+echo "lo_dbm = $&lo_dbm_v"
 tran 4p 76.45n
 let out_diff = v(out_p) - v(out_n)
 wrdata function.txt out_diff

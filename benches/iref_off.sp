@@ -6,8 +6,10 @@ vlo lo_p lo_n dc 0 portnum 1 z0 100
 vout out_p out_n dc 0 portnum 2 z0 100
 cmixer out_p out_n 60f
 
-* newton from the initial guess never converges here, so go straight to gmin stepping
-.option noopiter
+* newton from the initial guess never converges here, so go straight to gmin stepping. with the
+* driver's limiter the last point of the sweep, iref at 0, failed at fast_cold until 1 tohm held
+* every node
+.option noopiter rshunt=1e12
 .csparam supply_v = {vdd}
 .csparam iref_on = {iref}
 

@@ -17,7 +17,7 @@ xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_ne
 
 xloads sum_p sum_n sum_ct out_p out_n col_ia col_ib col_qa col_qb vdd 0 denvmod_loads
 
-xdrv sum_p sum_n out_p out_n vb_drv 0 driver
+xdrv sum_p sum_n out_p out_n vb_drv vb_vga vdd 0 driver
 
 * mixer lo port
 rmixer out_p out_n 100

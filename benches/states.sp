@@ -50,8 +50,9 @@ while $k < 16
     quit 1
   end
 
-  * every conducting npn13G2 but the widlar has its emitter on vss, and the driver's neutralising
-  * copies sit with emitter and base at vss through rppd, collector on out_p or out_n
+  * every conducting npn13G2 but the widlar and the limiter's three has its emitter on vss, and
+  * the driver's neutralising copies sit with emitter and base at vss through rppd, collector on
+  * out_p or out_n
   let vce = v(xdut.xbias.xcore.ref)
   foreach node xdut.xbias.xcore.vbe xdut.xcore.col_ia xdut.xcore.col_ib xdut.xcore.col_qa xdut.xcore.col_qb out_p out_n
     if v($node) < vce
@@ -61,6 +62,20 @@ while $k < 16
   let widlar_vce = v(xdut.xbias.xcore.ptat) - v(xdut.xbias.xcore.wemit)
   if widlar_vce < vce
     let vce = widlar_vce
+  end
+
+  * the driver's overdrive sense pair and its replica sit on 150 ohm emitter resistors
+  let sense_p_vce = v(xdut.xcore.xdrv.sense) - v(xdut.xcore.xdrv.se_p)
+  let sense_n_vce = v(xdut.xcore.xdrv.sense) - v(xdut.xcore.xdrv.se_n)
+  let replica_vce = v(xdut.xcore.xdrv.replica) - v(xdut.xcore.xdrv.se_r)
+  if sense_p_vce < vce
+    let vce = sense_p_vce
+  end
+  if sense_n_vce < vce
+    let vce = sense_n_vce
+  end
+  if replica_vce < vce
+    let vce = replica_vce
   end
   if vce < $vce_min
     set vce_min = "$&vce"

@@ -29,7 +29,7 @@ xvga_q q_p q_n sum_p sum_n col_qa col_qb q_pos0 q_pos1 q_pos2 q_neg0 q_neg1 q_ne
 
 xloads sum_p sum_n sum_ct out_p out_n col_ia col_ib col_qa col_qb vdd vss denvmod_loads
 
-xdrv sum_p sum_n out_p out_n vb_drv vss driver
+xdrv sum_p sum_n out_p out_n vb_drv vb_vga vdd vss driver
 .ends denvmod_core
 
 * coils, tanks and wire loads of denvmod_core, also the load of the model's block decks

@@ -1,4 +1,4 @@
-.subckt driver in_p in_n out_p out_n vb vss
+.subckt driver in_p in_n out_p out_n vb sense_bias vdd vss
 
 * coupling, bottom plate on the tank side
 xcouple_p base_p in_p cap_cmim w=26u l=26u
@@ -37,6 +37,41 @@ xq_n1 out_n base_n vss vss npn13G2 Nx=10
 xq_n2 out_n base_n vss vss npn13G2 Nx=10
 xq_n3 out_n base_n vss vss npn13G2 Nx=10
 
+* overdrive limiter
+* the pair's mean current rises with drive while its base dc stays put, so an amplitude
+* detector pulls vb down by the excess of its current over a quiet replica. each sense device
+* sees its base swing through 0.6 pF on a dc of its own, and about 130 ohm of degeneration
+* makes its mean current rise about linearly with the swing, as the pair's does once its peaks
+* are limited by emitter and base resistance. the detector acts on vb and never sees vb, so the
+* correction is feed-forward; a sense pair on the bases themselves closed a loop through the
+* 1k feeds that relaxed at 230 mhz.
+xsense_p sense sb_p se_p vss npn13G2 Nx=1
+xsense_n sense sb_n se_n vss npn13G2 Nx=1
+xre_p se_p vss vss rppd w=2e-6 l=1.08e-6
+xre_n se_n vss vss rppd w=2e-6 l=1.08e-6
+xcsb_p sb_p base_p cap_cmim w=20u l=20u
+xcsb_n sb_n base_n cap_cmim w=20u l=20u
+
+* 8k to vb_vga holds the sense dc against the rectified base current and loads each base with
+* 0.23 db of gain at slow_hot; 2k cost 0.35 db and 20k through 0.1 pf left v_ce 1.62 v at -6 dbm
+xrsb_p sense_bias sb_p vss rhigh w=0.5e-6 l=2.94e-6
+xrsb_n sense_bias sb_n vss rhigh w=0.5e-6 l=2.94e-6
+
+* quiet replica, threshold at 1.25 times the sense pair's current without drive
+* the kit's pmos mirrors wide single fingers short (26u against 10u gave 1.2 times), so every
+* pmos here has 5 um fingers
+xreplica replica sb_r se_r vss npn13G2 Nx=1
+xre_r se_r vss vss rppd w=2e-6 l=1.08e-6
+xrsb_r sense_bias sb_r vss rhigh w=0.5e-6 l=2.94e-6
+xload_r replica replica vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xthreshold sense replica vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
+
+* three times the excess into the base feed
+xexcess sense sense vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xmirror excess sense vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12
+xsink excess excess vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xpull vb excess vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+
 * wire loads
 cw_in_p in_p vss 8f
 cw_in_n in_n vss 8f
@@ -47,4 +82,10 @@ cw_nd_p nd_p vss 3f
 cw_nd_n nd_n vss 3f
 cw_out_p out_p vss 10f
 cw_out_n out_n vss 10f
+* limiter wiring and the bottom plates of its couplers
+cw_sb_p sb_p vss 4f
+cw_sb_n sb_n vss 4f
+cw_sense sense vss 20f
+cw_replica replica vss 5f
+cw_excess excess vss 5f
 .ends driver

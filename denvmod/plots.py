@@ -1,4 +1,4 @@
-"""Datasheet curves (PNG) from the runs of make curves, a mismatch run of the states bench and the iref_off runs."""
+"""Datasheet curves (PNG) from the runs of make curves, make lo_window, a mismatch run of the states bench and the iref_off runs."""
 
 import argparse
 import io
@@ -313,6 +313,49 @@ def plot_array(out, target_folder, corner="typical"):
     return finish(figure, run, Path(target_folder) / "array_factor.png")
 
 
+def window_table(path):
+    """Columns of the window.csv that make lo_window writes, as float arrays."""
+    try:
+        lines = Path(path).read_text().split()
+    except OSError as error:
+        raise PlotError(f"{path}: no window table") from error
+    names = lines[0].split(",")
+    try:
+        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from error
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise PlotError(f"{path}: fewer than two rows of {len(names)} values")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def plot_window(out, target_folder):
+    """Least state output and RMS phase error against LO input, from make lo_window."""
+    run = origin(Path(out) / "function")
+    table = window_table(Path(out) / "window.csv")
+    level = table["lo_dbm"]
+    corners = [name for name in corner_names() if f"{name}_out_min_dbm" in table]
+    if not corners:
+        raise PlotError(f"{out}: no corner in the window table")
+    figure = Figure(figsize=(7.2, 4.2))
+    power, phase = figure.subplots(1, 2)
+    for corner in corners:
+        power.plot(level, table[f"{corner}_out_min_dbm"], marker="o", ms=3, lw=1.2, label=corner)
+        phase.plot(level, table[f"{corner}_rms_phase_err_deg"], marker="o", ms=3, lw=1.2, label=corner)
+    power.axhline(-9, color="0.5", lw=0.8, ls="--")
+    phase.axhline(4, color="0.5", lw=0.8, ls="--")
+    power.set_xlabel("available LO input (dBm)")
+    power.set_ylabel("least output of the 16 states (dBm)")
+    phase.set_xlabel("available LO input (dBm)")
+    phase.set_ylabel("RMS phase error, 24.125 GHz (deg)")
+    power.set_title("Output, co-simulated function bench", fontsize=10)
+    phase.set_title("Phase error over 16 states", fontsize=10)
+    for axis in (power, phase):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    return finish(figure, run, Path(target_folder) / "lo_window.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", help="output folder of the sweep run (phase and gain against frequency)")
@@ -320,9 +363,11 @@ def main(argv=None):
     parser.add_argument("--mismatch", help="output folder of a mismatch run of the states bench (histogram)")
     parser.add_argument("--model", help="output folder of a model run at typical (array-factor patterns)")
     parser.add_argument("--iref", help="output folder of iref_off runs at every corner (supply against iref)")
+    parser.add_argument("--window", help="output folder of make lo_window (output and phase error against LO input)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
-    if not (arguments.sweep or arguments.states or arguments.mismatch or arguments.model or arguments.iref):
+    if not (arguments.sweep or arguments.states or arguments.mismatch or arguments.model or arguments.iref
+            or arguments.window):
         parser.error("give at least one run folder")
     written = []
     try:
@@ -336,6 +381,8 @@ def main(argv=None):
             written += plot_array(arguments.model, arguments.out)
         if arguments.iref:
             written += plot_iref(arguments.iref, arguments.out)
+        if arguments.window:
+            written += plot_window(arguments.window, arguments.out)
     except (PlotError, model.ModelError, measure.MeasurementError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

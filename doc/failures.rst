@@ -282,3 +282,30 @@ Cause
    The truncation check shortened some steps to 3.3 ps before 20 ns (mean 4.61 ps) and none after it (mean 4.97 ps), and the phase error of the trapezoidal rule in the Q = 12 tanks follows the step. The absolute output phase fell from 140.5 deg to about 134 deg across that change, while the node voltages of a 4 ps run and the 5 ps run, averaged over a nanosecond at four points of the run, differed by at most 1.5 mV away from the thermal nodes and the RF ports. The 4 ps run read 161.2 deg, and its states lay within 1.0 deg of the states bench.
 Fix
    The deck sets xtrtol to 50, which holds every step at its 4 ps limit, so the trapezoidal error is the same in every slot. At typical that changes nothing (the same figures as xtrtol 7), because no step was cut there.
+
+Overdrive servo on the driver bases
+-----------------------------------
+Symptom
+   The first overdrive limiter relaxed instead of limiting. At fast_cold and -8 dBm of LO input the supply current swung between 7.0 and 19 mA and the output between 0.37 and 1.25 V peak to peak, with a period of 4.3 ns (a 20 ns run of the whole circuit at 2 ps trapezoidal steps).
+Cause
+   Its sense pair sat on the driver bases, so its correction of vb_drv came back to it through the 1 kohm base feeds, a pole near 1 ns, with a loop gain near 10. The mirrors that carried the excess over the threshold held almost no current close to the threshold, so their poles fell below the feeds' pole and the loop had no phase margin left.
+Fix
+   The detectors see the base swing through 0.6 pF on a DC bias of their own (vb_vga through 8 kohm) and act on vb_drv without sensing it, so the correction is feed-forward. Their threshold is a quiet replica on the same bias, which tracks every corner, where a copy of the PTAT current did not (it left the limiter pulling 18 mV at slow_hot without any drive).
+
+Wide single-finger PMOS mirrors
+-------------------------------
+Symptom
+   With no LO the second limiter pulled vb_drv down by 25 to 30 mV at every corner, and the supply current at slow_cold fell from 9.52 to 6.57 mA.
+Cause
+   Its threshold source, a single 26 um finger, mirrored 1.2 times the current of the 10 um single-finger diode that it copied instead of 2.6 times (92.6 against 76.3 uA at typical in a run of the two devices alone). With 5 um fingers the same ratio came out at 2.58.
+Fix
+   Every PMOS of the limiter has fingers of 5 um. The other mirrors of the macro were checked for single fingers wider than 10 um, and none has one.
+
+Detector loading the driver bases
+---------------------------------
+Symptom
+   With its detectors in place the least gain at slow_hot fell from 3.32 to 2.97 dB.
+Cause
+   The 2 kohm resistor that held each detector's base DC ended on vb_vga, an AC ground, and through the 0.6 pF coupler it loaded each driver base with 2 kohm. A degeneration of 1 kohm instead of 130 ohm in the detector changed nothing, which showed that the detector's own input was not the load.
+Fix
+   8 kohm of rhigh holds the detector's base. It costs 0.23 dB at slow_hot. 20 kohm through 0.1 pF cost 0.15 dB, but the weaker detection left 1.62 V of V_CE at fast_hot and -6 dBm.

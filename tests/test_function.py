@@ -52,6 +52,16 @@ def test_phase_and_amplitude_misses():
     assert evaluate(phase_error={5: 12.0, 9: -10.0}, level_db={3: -3.5, 7: 2.5})["states_in_sector"] == 14
 
 
+def test_large_signal_figures():
+    # two states 3 deg off in opposite directions, one 1 dB low; 0.2 v peak into 100 ohm is -7 dBm
+    result = evaluate(phase_error={5: 3.0, 9: -3.0}, level_db={3: -1.0})
+    assert result["rms_phase_err_deg"] == pytest.approx(np.sqrt(18 / 16), abs=0.02)
+    assert result["rms_gain_err_db"] == pytest.approx(np.sqrt((15 / 256 + 225 / 256) / 16), abs=0.01)
+    assert result["out_min_dbm"] == pytest.approx(10 * np.log10(0.2) - 1.0, abs=0.02)
+    brighter = evaluate(level_db={3: 1.0, 11: -2.0})
+    assert brighter["out_min_dbm"] == pytest.approx(10 * np.log10(0.2) - 2.0, abs=0.02)
+
+
 def test_wrong_rotation_fails():
     assert evaluate(direction=-1)["states_in_sector"] == 2
 
@@ -180,7 +190,7 @@ def test_function_table_is_written(tmp_path):
     assert result["states_in_sector"] == 16
     assert result["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.3e-9, 1.0), abs=0.06)
     lines = (tmp_path / "function_states.csv").read_text().splitlines()
-    assert lines[0] == ("state,load_ns,phase_err_deg,level_db,drift_deg,in_sector,recovery_ns,"
+    assert lines[0] == ("state,load_ns,phase_err_deg,level_db,out_dbm,drift_deg,in_sector,recovery_ns,"
                         "phase_settle_ns,phase_settle_fine_ns")
     assert len(lines) == 17
     rows = function.read_table(tmp_path / "function_states.csv")

@@ -83,3 +83,24 @@ def test_iref_sweep_of_a_corner_missing_fails(tmp_path):
     write_iref_sweep(tmp_path / "spec" / "iref_off" / "typical", 0.1)
     with pytest.raises(plots.PlotError, match="slow_cold"):
         plots.iref_sweeps(tmp_path)
+
+
+def write_window(folder, rows):
+    (folder / "function").mkdir(parents=True)
+    (folder / "function" / "origin.txt").write_text(RUN)
+    header = "lo_dbm,slow_hot_rms_phase_err_deg,slow_hot_out_min_dbm,fast_cold_rms_phase_err_deg,fast_cold_out_min_dbm"
+    (folder / "window.csv").write_text("\n".join([header] + rows) + "\n")
+
+
+def test_window_plot_is_written(tmp_path):
+    write_window(tmp_path, ["-12,1.0,-9.2,0.8,-1.5", "-8,1.1,-5.3,0.9,0.2", "-5,1.2,-2.8,1.0,1.1"])
+    table = plots.window_table(tmp_path / "window.csv")
+    assert table["fast_cold_out_min_dbm"] == pytest.approx([-1.5, 0.2, 1.1])
+    [path] = plots.plot_window(tmp_path, tmp_path)
+    assert path.name == "lo_window.png" and 5e3 < path.stat().st_size < 100e3
+
+
+def test_window_table_garbled_fails(tmp_path):
+    write_window(tmp_path, ["-12,1.0,-9.2,0.8", "-8,1.1,x,0.9,0.2"])
+    with pytest.raises(plots.PlotError):
+        plots.window_table(tmp_path / "window.csv")

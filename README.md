@@ -19,7 +19,7 @@ denvmod is a 4-bit, 360 degree vector-modulation phase shifter for the LO path o
 | ppf | cells/ppf.spice | DC block, two staggered RC-CR stages in rsil and cap_cmim, stage 1 driven on its 0 and 180 deg inputs, bias fed from vb_vga |
 | vga | cells/vga.spice | two grounded-emitter transconductors of four npn13G2 each, their collectors col_a and col_b brought out to a coil, 13 unit cascodes a transconductor in groups of 1, 4 and 8 steered to out_p, out_n or the dump return sink, output load replicas, local line drivers; drawn in common centroid by layout/vga.py (doc/vga_layout.rst) |
 | bias | cells/bias.spice | nmos input diode at the iref pin, whose copy alone feeds a vbe reference of eight npn13G2; a Widlar stage on it makes a PTAT current that is mirrored 16 times into the main reference, eight npn13G2 instances at the loads' density, so iref sets the operating point and nothing is mirrored back; nmos sense and pmos line driver hold the main reference's collector at one V_GS |
-| driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair, neutralised by the collector-base junctions of cross-coupled npn13G2 copies held off |
+| driver | cells/driver.spice | pseudo-differential grounded-emitter npn13G2 pair, neutralised by the collector-base junctions of cross-coupled npn13G2 copies held off; an overdrive limiter whose degenerated detectors see the base swing through 0.6 pF on their own DC and pull vb_drv down by three times their excess current over 1.25 times a quiet replica's |
 | denvmod | cells/denvmod.spice | the bias network and denvmod_core, which holds the other blocks, Lin and denvmod_loads. denvmod_loads holds the collector coils, the sum and driver tanks (lumped L with Q = 12) and estimated wire loads, and the model's block decks use it too. Both vgas return their dump current to the sum tank centre tap, so the tank carries the same DC current in every state |
 | steer_ctrl | rtl/steer_ctrl.sv | state register and decoder to 18 registered one-hot steering lines with make-before-break update |
 
@@ -108,6 +108,7 @@ Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, p
 | `make mismatch_schematic` | the mismatch row on the schematic with estimated wire loads |
 | `make crossed` | the block, stability and states benches at eight crossed corners (doc/crossed_corners.rst) |
 | `make powerup` | the power-up bench at every corner, on the extracted vga |
+| `make lo_window` | the co-simulated function bench at slow_hot, typical and fast_cold and the overdrive bench at every corner over a sweep of LO input, and the LO window and absolute maximum that they leave (denvmod/window.py) |
 | `make iref` | the states bench at typical and slow_hot with iref at 90, 100 and 110 uA, for the datasheet's gain and supply current against iref |
 | `make function_accuracy` | the co-simulated function bench and the same deck at 1 ps gear steps and reltol 1e-4, at typical, with the greatest distance of any state and the CPU time of both |
 | `make function_gates` | the co-simulated function bench and the same deck on the gate-level logic, at typical, with the greatest distance of any state and the CPU time of both |
