@@ -53,10 +53,13 @@ lcol_qb lcol_q2 col_qb 210p
 * ls tuned with the collector coils on the extracted vga, ld from a sweep of the whole circuit at
 * typical with the neutralised driver (125 to 155 pH), q = 12. 10 ohm damps the common mode
 * (driver block bench) and drops 48 mV at typical, the whole current of both vgas in every state.
-ls_p sum_p ls_p1 72p
-rs_p ls_p1 sum_ct 0.909
-ls_n sum_n ls_n1 72p
-rs_n ls_n1 sum_ct 0.909
+* the driver's limiter loads each base with its detector, and 72 pH then gave a least gain of
+* 2.98 dB at slow_hot and 11.44 dB at fast_cold. 69.5 pH gives 3.24 and 9.96 dB (states bench
+* at every corner, 69, 70.5 and 72 pH tried).
+ls_p sum_p ls_p1 69.5p
+rs_p ls_p1 sum_ct 0.878
+ls_n sum_n ls_n1 69.5p
+rs_n ls_n1 sum_ct 0.878
 rs_ct sum_ct vdd 10
 
 * driver tank, q = 12
