@@ -15,7 +15,6 @@ AMPLITUDE_DB = 3.0
 SETTLED_CYCLES = 24
 SETTLE_DEG = 1.0
 SETTLE_FINE_DEG = 0.3
-LOAD_OHM = 100.0
 STATE_BITS = ["d_state0", "d_state1", "d_state2", "d_state3"]
 EVENT_NODES = ["d_clk", "d_load", *STATE_BITS]
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
@@ -131,7 +130,6 @@ def per_state(wave, schedule):
                 window_phases.append(np.degrees(np.angle(now / phasor)))
         error, level = deviation(phasor, reference, state)
         rows.append({"state": state, "load_ns": start * 1e9, "phase_err_deg": error, "level_db": level,
-                     "out_dbm": 10 * np.log10(abs(phasor) ** 2 / (2 * LOAD_OHM) / 1e-3),
                      "drift_deg": float(np.ptp(window_phases)), "in_sector": int(in_sector(phasor, reference, state)),
                      "recovery_ns": (last_out - start) * 1e9, "phase_settle_ns": (last_off - start) * 1e9,
                      "phase_settle_fine_ns": (last_off_fine - start) * 1e9})
@@ -139,8 +137,10 @@ def per_state(wave, schedule):
 
 
 def summary(rows):
-    """Figures over the loads, and the RMS errors over the last load of every state as the states
-    bench defines them (state 0 the phase reference, gain against the mean)."""
+    """Figures over the loads, and the RMS errors and least level over the last load of every state
+    as the states bench defines them (state 0 the phase and level reference, gain against the mean).
+    Levels are relative only: at 4 ps steps the trapezoidal rule detunes the tanks, so an absolute
+    level from this bench reads low."""
     last = {row["state"]: row for row in rows}
     errors = np.array([last[state]["phase_err_deg"] for state in sorted(last)])
     levels = np.array([last[state]["level_db"] for state in sorted(last)])
@@ -152,7 +152,7 @@ def summary(rows):
             "phase_drift_deg": max(row["drift_deg"] for row in rows),
             "rms_phase_err_deg": float(np.sqrt(np.mean(errors ** 2))),
             "rms_gain_err_db": float(np.sqrt(np.mean((levels - levels.mean()) ** 2))),
-            "out_min_dbm": min(row["out_dbm"] for row in last.values())}
+            "level_min_db": float(levels.min())}
 
 
 def write_table(path, rows):

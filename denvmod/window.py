@@ -1,4 +1,8 @@
-"""LO window and absolute maximum LO input from a sweep of the function and overdrive benches."""
+"""LO window and absolute maximum LO input from a sweep of the function and overdrive benches.
+
+The least output of the 16 states at a level is the overdrive bench's state-0 output, at 2 ps
+trapezoidal steps, plus the function bench's least level against state 0. The function bench's
+own absolute level, at 4 ps steps, reads low."""
 
 import re
 import sys
@@ -42,8 +46,23 @@ def absolute_maximum(deck=OVERDRIVE_DECK):
     return float(found[0])
 
 
+def least_level(run):
+    """Least level of the 16 states against state 0 from the function_states.csv of a function run."""
+    try:
+        lines = (Path(run) / "function_states.csv").read_text().split()
+        columns = lines[0].split(",")
+        index = columns.index("level_db")
+        levels = [float(line.split(",")[index]) for line in lines[1:]]
+    except (OSError, IndexError, ValueError) as error:
+        raise WindowError(f"{run}: no state table ({error})") from error
+    if len(levels) < 16:
+        raise WindowError(f"{run}: {len(levels)} states in the state table")
+    return min(levels)
+
+
 def read_runs(folder, bench):
-    """{(corner, level): {figure: value}} from the post logs of one bench of a signoff sim sweep."""
+    """{(corner, level): {figure: value}} from the post logs of one bench of a signoff sim sweep, with
+    the least relative level of the state table for the function bench."""
     runs = {}
     root = Path(folder) / "spec" / bench
     for run in sorted(root.glob("*")) if root.is_dir() else []:
@@ -61,6 +80,8 @@ def read_runs(folder, bench):
                 figures[match.group(1)] = float(match.group(2))
         if not figures:
             raise WindowError(f"{run}: the post log holds no figure")
+        if bench == "function":
+            figures["level_min_db"] = least_level(run)
         runs[(found.group("corner"), float(found.group("level")))] = figures
     if not runs:
         raise WindowError(f"no {bench} runs of a lo_dbm sweep under {root}")
@@ -73,8 +94,8 @@ def window(function_runs, overdrive_runs, limits, maximum_dbm):
     levels = sorted({level for _, level in function_runs} | {level for _, level in overdrive_runs})
     function_corners = sorted({corner for corner, _ in function_runs})
     overdrive_corners = sorted({corner for corner, _ in overdrive_runs})
-    if FLOOR_CORNER not in function_corners:
-        raise WindowError(f"no function runs at {FLOOR_CORNER}")
+    if FLOOR_CORNER not in function_corners or FLOOR_CORNER not in overdrive_corners:
+        raise WindowError(f"no function or no overdrive runs at {FLOOR_CORNER}")
 
     table = []
     for level in levels:
@@ -84,7 +105,10 @@ def window(function_runs, overdrive_runs, limits, maximum_dbm):
             if figures is None:
                 raise WindowError(f"no function run at {corner}, {level} dBm")
             row[f"{corner}_rms_phase_err_deg"] = figures["rms_phase_err_deg"]
-            row[f"{corner}_out_min_dbm"] = figures["out_min_dbm"]
+            state_zero = overdrive_runs.get((corner, level))
+            if state_zero is None:
+                raise WindowError(f"no overdrive run at {corner}, {level} dBm")
+            row[f"{corner}_out_min_dbm"] = state_zero["out_dbm"] + figures["level_min_db"]
         ratings, supply = True, True
         for corner in overdrive_corners:
             figures = overdrive_runs.get((corner, level))

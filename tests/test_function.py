@@ -53,13 +53,14 @@ def test_phase_and_amplitude_misses():
 
 
 def test_large_signal_figures():
-    # two states 3 deg off in opposite directions, one 1 dB low; 0.2 v peak into 100 ohm is -7 dBm
+    # two states 3 deg off in opposite directions, one 1 dB low
     result = evaluate(phase_error={5: 3.0, 9: -3.0}, level_db={3: -1.0})
     assert result["rms_phase_err_deg"] == pytest.approx(np.sqrt(18 / 16), abs=0.02)
     assert result["rms_gain_err_db"] == pytest.approx(np.sqrt((15 / 256 + 225 / 256) / 16), abs=0.01)
-    assert result["out_min_dbm"] == pytest.approx(10 * np.log10(0.2) - 1.0, abs=0.02)
+    assert result["level_min_db"] == pytest.approx(-1.0, abs=0.02)
     brighter = evaluate(level_db={3: 1.0, 11: -2.0})
-    assert brighter["out_min_dbm"] == pytest.approx(10 * np.log10(0.2) - 2.0, abs=0.02)
+    assert brighter["level_min_db"] == pytest.approx(-2.0, abs=0.02)
+    assert evaluate(level_db={3: 1.0})["level_min_db"] == pytest.approx(0.0, abs=0.02)
 
 
 def test_wrong_rotation_fails():
@@ -190,7 +191,7 @@ def test_function_table_is_written(tmp_path):
     assert result["states_in_sector"] == 16
     assert result["phase_settle_ns"] == pytest.approx(settling_ns(20.0, 0.3e-9, 1.0), abs=0.06)
     lines = (tmp_path / "function_states.csv").read_text().splitlines()
-    assert lines[0] == ("state,load_ns,phase_err_deg,level_db,out_dbm,drift_deg,in_sector,recovery_ns,"
+    assert lines[0] == ("state,load_ns,phase_err_deg,level_db,drift_deg,in_sector,recovery_ns,"
                         "phase_settle_ns,phase_settle_fine_ns")
     assert len(lines) == 17
     rows = function.read_table(tmp_path / "function_states.csv")
