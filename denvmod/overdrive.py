@@ -10,6 +10,7 @@ from denvmod import post, tone
 
 FREQUENCY_HZ = 24.125e9
 CYCLES = 24
+RISE_LIMIT = 0.01
 LOAD_OHM = 100
 MOS_PAIRS = (("d", "g"), ("d", "s"), ("g", "s"), ("d", "b"), ("g", "b"), ("s", "b"))
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+(.*)$")
@@ -138,6 +139,10 @@ def figures(folder):
     supply_ss = post.printed(folder, "supply_ss_ma")
     if supply_ss <= 0:
         raise post.PostError(f"small-signal supply current of {supply_ss} mA")
+    # a current that still falls leaves the figures on the safe side, one that rises does not
+    if supply_last > supply_before * (1 + RISE_LIMIT):
+        raise post.PostError(f"the supply current rose {100 * (supply_last / supply_before - 1):.2f}% "
+                             f"between the last two windows, so the run ends before it settles")
     out = tone.tone(time, wave["v(out_p)"] - wave["v(out_n)"], FREQUENCY_HZ, last, CYCLES)
     npn_rows = [row for row in rows if row["kind"] == "npn13G2"]
     mos_rows = [row for row in rows if row["kind"] == "mos"]

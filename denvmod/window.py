@@ -15,6 +15,8 @@ FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_lo_dbm_(?P<level>-?\d+(\.\d+)?)$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 OUTPUT_FLOOR_DBM = -9.0
 PHASE_LIMIT_DEG = 4.0
+GAIN_ERROR_LIMIT_DB = 0.8
+STATES = 16
 FLOOR_CORNER = "slow_hot"
 
 
@@ -105,6 +107,8 @@ def window(function_runs, overdrive_runs, limits, maximum_dbm):
             if figures is None:
                 raise WindowError(f"no function run at {corner}, {level} dBm")
             row[f"{corner}_rms_phase_err_deg"] = figures["rms_phase_err_deg"]
+            row[f"{corner}_rms_gain_err_db"] = figures["rms_gain_err_db"]
+            row[f"{corner}_states_in_sector"] = figures["states_in_sector"]
             state_zero = overdrive_runs.get((corner, level))
             if state_zero is None:
                 raise WindowError(f"no overdrive run at {corner}, {level} dBm")
@@ -122,7 +126,9 @@ def window(function_runs, overdrive_runs, limits, maximum_dbm):
                 else:
                     ratings &= within
         row["floor_met"] = row[f"{FLOOR_CORNER}_out_min_dbm"] >= OUTPUT_FLOOR_DBM
-        row["phase_met"] = all(row[f"{corner}_rms_phase_err_deg"] <= PHASE_LIMIT_DEG for corner in function_corners)
+        row["phase_met"] = all(row[f"{corner}_rms_phase_err_deg"] <= PHASE_LIMIT_DEG
+                               and row[f"{corner}_rms_gain_err_db"] <= GAIN_ERROR_LIMIT_DB
+                               and row[f"{corner}_states_in_sector"] >= STATES for corner in function_corners)
         row["ratings_met"] = ratings
         row["supply_met"] = supply
         table.append(row)

@@ -129,3 +129,16 @@ def test_missing_small_signal_current_fails(tmp_path):
     (folder / "run.log").write_text("lo_dbm = -12\n")
     with pytest.raises(post.PostError):
         overdrive.figures(folder)
+
+
+def test_rising_supply_fails(tmp_path):
+    wave = sample_wave()
+    wave["i(vdd)"] = wave["i(vdd)"] * (1 + 2e8 * wave["time"])
+    with pytest.raises(post.PostError, match="rose"):
+        overdrive.figures(run_folder(tmp_path, wave))
+
+
+def test_falling_supply_is_read(tmp_path):
+    wave = sample_wave()
+    wave["i(vdd)"] = wave["i(vdd)"] * (1 - 2e8 * wave["time"])
+    assert overdrive.figures(run_folder(tmp_path, wave))["supply_window_change"] < -0.1

@@ -9,14 +9,18 @@ LEVELS = [-14.0, -12.0, -10.0, -8.0, -6.0]
 GAINS = {"typical": 7.0, "slow_cold": 6.0, "slow_hot": 3.5, "fast_cold": 11.0, "fast_hot": 8.0}
 
 
-def function_runs(phase=None, spread=None):
+def function_runs(phase=None, spread=None, gain_error=None, in_sector=None):
     """State 0 sets the output; spread[(corner, level)] is the least state's level against it."""
     phase = phase or {}
     spread = spread or {}
+    gain_error = gain_error or {}
+    in_sector = in_sector or {}
     runs = {}
     for corner in ("slow_hot", "typical", "fast_cold"):
         for level in LEVELS:
             runs[(corner, level)] = {"rms_phase_err_deg": phase.get((corner, level), 1.0),
+                                     "rms_gain_err_db": gain_error.get((corner, level), 0.3),
+                                     "states_in_sector": in_sector.get((corner, level), 16),
                                      "level_min_db": spread.get((corner, level), -0.5)}
     return runs
 
@@ -62,6 +66,12 @@ def test_phase_error_ends_the_window_at_any_corner():
         assert result["rated_dbm"] == -6.0
 
 
+def test_gain_error_or_a_state_out_of_sector_ends_the_window():
+    for runs in (function_runs(gain_error={("typical", -8.0): 0.9}), function_runs(in_sector={("fast_cold", -8.0): 15})):
+        result, _ = window.window(runs, overdrive_runs(), LIMITS, -6.0)
+        assert result["top_dbm"] == -10.0
+
+
 def test_supply_sets_the_absolute_maximum_only():
     result, _ = window.window(function_runs(), overdrive_runs(supply={("slow_cold", -10.0): 1.6}), LIMITS, -12.0)
     assert result["rated_dbm"] == -12.0
@@ -100,7 +110,7 @@ def test_runs_from_post_logs(tmp_path):
                               ("fast_cold_lo_dbm_-6.5", "rms_phase_err_deg = 2.5\n", -0.2)):
         run = tmp_path / "spec" / "function" / name
         run.mkdir(parents=True)
-        (run / "post.log").write_text(text)
+        (run / "post.log").write_text(text + "rms_gain_err_db = 0.2\nstates_in_sector = 16\n")
         write_state_table(run, [0.0] * 7 + [least] + [0.1] * 8)
     runs = window.read_runs(tmp_path, "function")
     assert runs[("slow_hot", -12.0)]["level_min_db"] == -0.7
