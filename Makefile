@@ -6,7 +6,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
 .PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic \
-	powerup lo_window curves plots iref function_accuracy function_gates
+	powerup lo_window lo_window_function lo_window_overdrive lo_window_turn_on curves plots iref function_accuracy function_gates
 
 all: build typical
 
@@ -146,17 +146,34 @@ SWEEP_RUN = signoff sim benches/datasheet.toml sweep --corner typical,slow_hot -
 STATES_RUN = signoff sim benches/datasheet.toml states --samples 0 -j $(JOBS) --out build/datasheet/states
 
 # large-signal states at slow_hot, typical and fast_cold and device voltages at every corner, over
-# a sweep of lo input, and the window and absolute maximum that the sweep leaves
+# a sweep of lo input, and the window and absolute maximum that they leave. near the limiter's
+# threshold the supply current still rises at 8 ns, so the sweep runs the overdrive deck for 16 ns.
+# the turn-on runs give the lo at the absolute maximum a linear rise at the corners of the
+# highest collector voltage.
 LO_LEVELS ?= -13,-12,-11,-9,-7,-5,-4
+LO_RISE ?= 24e-9
 WINDOW_FUNCTION_RUN = signoff sim benches/datasheet.toml function --corner slow_hot,typical,fast_cold --at lo_dbm=$(LO_LEVELS) --samples 0 -j $(JOBS) --out build/datasheet/lo_window/function
-WINDOW_OVERDRIVE_RUN = signoff sim benches/datasheet.toml overdrive --at lo_dbm=$(LO_LEVELS) --samples 0 -j $(JOBS) --out build/datasheet/lo_window/overdrive
+WINDOW_OVERDRIVE_RUN = signoff sim benches/datasheet.toml overdrive_long --at lo_dbm=$(LO_LEVELS) --samples 0 -j $(JOBS) --out build/datasheet/lo_window/overdrive
+TURN_ON_RUN = signoff sim benches/datasheet.toml overdrive --corner fast_cold,fast_hot --at lo_rise=$(LO_RISE) --samples 0 -j $(JOBS) --out build/datasheet/lo_window/turn_on
 
-lo_window: logic layout
-	$(call timed_run,build/datasheet/lo_window/function,$(WINDOW_FUNCTION_RUN),extracted vga)
-	$(call timed_run,build/datasheet/lo_window/overdrive,$(WINDOW_OVERDRIVE_RUN),extracted vga)
+build/window/overdrive.sp: benches/overdrive.sp
+	mkdir -p build/window
+	sed -e 's/^  tran 2p 8n 6n 2p$$/  tran 2p 16n 14n 2p/' $< > $@
+	grep -q '^  tran 2p 16n 14n 2p$$' $@
+
+lo_window: lo_window_function lo_window_overdrive lo_window_turn_on
 	$(PYTHON) -m denvmod.window build/datasheet/lo_window/function build/datasheet/lo_window/overdrive \
-	  build/datasheet/lo_window/window.csv > build/datasheet/lo_window/window.txt; \
+	  build/datasheet/lo_window/window.csv overdrive_long > build/datasheet/lo_window/window.txt; \
 	status=$$?; cat build/datasheet/lo_window/window.txt; exit $$status
+
+lo_window_function: logic layout
+	$(call timed_run,build/datasheet/lo_window/function,$(WINDOW_FUNCTION_RUN),extracted vga)
+
+lo_window_overdrive: logic layout build/window/overdrive.sp
+	$(call timed_run,build/datasheet/lo_window/overdrive,$(WINDOW_OVERDRIVE_RUN),extracted vga)
+
+lo_window_turn_on: logic layout
+	$(call timed_run,build/datasheet/lo_window/turn_on,$(TURN_ON_RUN),extracted vga)
 
 powerup: logic layout
 	$(call timed_run,build/datasheet/powerup,$(POWERUP_RUN),extracted vga)

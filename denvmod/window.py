@@ -164,11 +164,13 @@ def write_table(path, table):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python -m denvmod.window FUNCTION_SWEEP OVERDRIVE_SWEEP TABLE", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python -m denvmod.window FUNCTION_SWEEP OVERDRIVE_SWEEP TABLE [OVERDRIVE_BENCH]",
+              file=sys.stderr)
         return 2
+    bench = argv[3] if len(argv) == 4 else "overdrive"
     try:
-        result, table = window(read_runs(argv[0], "function"), read_runs(argv[1], "overdrive"), overdrive_limits(),
+        result, table = window(read_runs(argv[0], "function"), read_runs(argv[1], bench), overdrive_limits(),
                                absolute_maximum())
     except (WindowError, KeyError) as error:
         print(f"window: {error}", file=sys.stderr)
