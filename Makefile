@@ -6,7 +6,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
 .PHONY: all deps build tables logic wired layout picture typical test pytest signoff cases clean blocks schematic mismatch_schematic \
-	powerup lo_window lo_window_function lo_window_overdrive lo_window_turn_on curves plots iref function_accuracy function_gates
+	powerup lo_window lo_window_function lo_window_overdrive lo_window_turn_on lo_window_table curves plots iref function_accuracy function_gates
 
 all: build typical
 
@@ -162,6 +162,9 @@ build/window/overdrive.sp: benches/overdrive.sp
 	grep -q '^  tran 2p 16n 14n 2p$$' $@
 
 lo_window: lo_window_function lo_window_overdrive lo_window_turn_on
+	$(MAKE) lo_window_table
+
+lo_window_table:
 	$(PYTHON) -m denvmod.window build/datasheet/lo_window/function build/datasheet/lo_window/overdrive \
 	  build/datasheet/lo_window/window.csv overdrive_long > build/datasheet/lo_window/window.txt; \
 	status=$$?; cat build/datasheet/lo_window/window.txt; exit $$status
