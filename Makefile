@@ -138,6 +138,16 @@ define timed_run
 	$(call record_run,$(1),$(2),$(3))
 endef
 
+define timed_sweep
+	@mkdir -p $(dir $(1))
+	@$(PYTHON) -m denvmod.cpu watch $(1) $(1).cpu.json & watcher=$$!; \
+	$(2); status=$$?; kill $$watcher; wait $$watcher; \
+	echo "signoff sim exited with $$status"; \
+	mv $(1).cpu.json $(1)/cpu.json && $(PYTHON) -m denvmod.cpu table $(1)/cpu.json > $(1)/cpu.txt; \
+	status=$$?; cat $(1)/cpu.txt; exit $$status
+	$(call record_run,$(1),$(2),$(3))
+endef
+
 POWERUP_RUN = signoff sim benches/datasheet.toml powerup --samples 0 -j $(JOBS) --out build/datasheet/powerup
 IREF_RUN = signoff sim benches/datasheet.toml states --corner typical,slow_hot --at iref=90u,100u,110u --samples 0 -j $(JOBS) --out build/datasheet/iref
 ACCURACY_RUN = signoff sim benches/datasheet.toml function function_reference --corner typical --samples 0 -j $(JOBS) --out build/datasheet/function_accuracy
@@ -169,11 +179,13 @@ lo_window_table:
 	  build/datasheet/lo_window/window.csv overdrive_long > build/datasheet/lo_window/window.txt; \
 	status=$$?; cat build/datasheet/lo_window/window.txt; exit $$status
 
+# a sweep goes on past the rows that it misses, since where they fail is its result, and
+# lo_window_table fails on any run of it that printed no figures
 lo_window_function: logic layout
-	$(call timed_run,build/datasheet/lo_window/function,$(WINDOW_FUNCTION_RUN),extracted vga)
+	$(call timed_sweep,build/datasheet/lo_window/function,$(WINDOW_FUNCTION_RUN),extracted vga)
 
 lo_window_overdrive: logic layout build/window/overdrive.sp
-	$(call timed_run,build/datasheet/lo_window/overdrive,$(WINDOW_OVERDRIVE_RUN),extracted vga)
+	$(call timed_sweep,build/datasheet/lo_window/overdrive,$(WINDOW_OVERDRIVE_RUN),extracted vga)
 
 lo_window_turn_on: logic layout
 	$(call timed_run,build/datasheet/lo_window/turn_on,$(TURN_ON_RUN),extracted vga)
