@@ -42,9 +42,10 @@ xq_n3 out_n base_n vss vss npn13G2 Nx=10
 * detector pulls vb down by the excess of its current over a quiet replica. each sense device
 * sees its base swing through 0.6 pF on a dc of its own, and about 130 ohm of degeneration
 * makes its mean current rise about linearly with the swing, as the pair's does once its peaks
-* are limited by emitter and base resistance. the detector acts on vb and never sees vb, so the
-* correction is feed-forward; a sense pair on the bases themselves closed a loop through the
-* 1k feeds that relaxed at 230 mhz.
+* are limited by emitter and base resistance. a move of vb still reaches the detectors through
+* the bases and couplers and through vb_vga, and held on, that loop has a gain of 1 to 2 from
+* 6 to 92 mhz with phase to spare. a sense pair on the bases themselves closed a loop through
+* the 1k feeds with a gain near 10 that relaxed at 230 mhz.
 xsense_p sense sb_p se_p vss npn13G2 Nx=1
 xsense_n sense sb_n se_n vss npn13G2 Nx=1
 xre_p se_p vss vss rppd w=2e-6 l=1.08e-6

@@ -109,6 +109,7 @@ def window(function_runs, overdrive_runs, limits, maximum_dbm):
             row[f"{corner}_rms_phase_err_deg"] = figures["rms_phase_err_deg"]
             row[f"{corner}_rms_gain_err_db"] = figures["rms_gain_err_db"]
             row[f"{corner}_states_in_sector"] = figures["states_in_sector"]
+            row[f"{corner}_phase_drift_deg"] = figures.get("phase_drift_deg", float("nan"))
             state_zero = overdrive_runs.get((corner, level))
             if state_zero is None:
                 raise WindowError(f"no overdrive run at {corner}, {level} dBm")

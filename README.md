@@ -108,12 +108,12 @@ Both install the pinned Python packages of requirements.txt (numpy, scikit-rf, p
 | `make mismatch_schematic` | the mismatch row on the schematic with estimated wire loads |
 | `make crossed` | the block, stability and states benches at eight crossed corners (doc/crossed_corners.rst) |
 | `make powerup` | the power-up bench at every corner, on the extracted vga |
-| `make lo_window` | the co-simulated function bench at slow_hot, typical and fast_cold and the overdrive bench at every corner over a sweep of LO input, and the LO window and absolute maximum that they leave (denvmod/window.py) |
+| `make lo_window` | the co-simulated function bench at slow_hot, typical and fast_cold and the overdrive deck, run for 16 ns, at every corner over a sweep of LO input (`lo_window_function`, `lo_window_overdrive`), the LO at the absolute maximum with a 24 ns rise at fast_cold and fast_hot (`lo_window_turn_on`), and the LO window and absolute maximum that they leave (`lo_window_table`, denvmod/window.py) |
 | `make iref` | the states bench at typical and slow_hot with iref at 90, 100 and 110 uA, for the datasheet's gain and supply current against iref |
 | `make function_accuracy` | the co-simulated function bench and the same deck at 1 ps gear steps and reltol 1e-4, at typical, with the greatest distance of any state and the CPU time of both |
 | `make function_gates` | the co-simulated function bench and the same deck on the gate-level logic, at typical, with the greatest distance of any state and the CPU time of both |
 | `make curves` | the wide-band sweep at typical and slow_hot and the states bench at every corner, for the datasheet |
-| `make plots` | the datasheet's PNG curves in doc/ from the runs of `make curves`, `make powerup` and a mismatch run |
+| `make plots` | the datasheet's PNG curves in doc/ from the runs of `make curves` and `make lo_window`, a mismatch run and the iref_off runs of `make test` |
 | `make pattern` | a model run at typical and the array-factor patterns of doc/array_factor.png |
 
 signoff is a tool that the project needs. It judges the benches against the specification's limits at every corner. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures, each of which is listed in signoff/pending with its reason.
