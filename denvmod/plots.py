@@ -348,7 +348,7 @@ def plot_window(out, target_folder):
     power.set_ylabel("least output of the 16 states (dBm)")
     phase.set_xlabel("available LO input (dBm)")
     phase.set_ylabel("RMS phase error, 24.125 GHz (deg)")
-    power.set_title("Output, co-simulated function bench", fontsize=10)
+    power.set_title("Least output, state 0 at 2 ps and levels from the function bench", fontsize=9)
     phase.set_title("Phase error over 16 states", fontsize=10)
     for axis in (power, phase):
         axis.grid(alpha=0.3)

@@ -290,7 +290,7 @@ Symptom
 Cause
    Its sense pair sat on the driver bases, so its correction of vb_drv came back to it through the 1 kohm base feeds, a pole near 1 ns, with a loop gain near 10. The mirrors that carried the excess over the threshold held almost no current close to the threshold, so their poles fell below the feeds' pole and the loop had no phase margin left.
 Fix
-   The detectors see the base swing through 0.6 pF on a DC bias of their own (vb_vga through 8 kohm) and act on vb_drv without sensing it, so the correction is feed-forward. Their threshold is a quiet replica on the same bias, which tracks every corner, where a copy of the PTAT current did not (it left the limiter pulling 18 mV at slow_hot without any drive).
+   The detectors see the base swing through 0.6 pF on a DC bias of their own (vb_vga through 8 kohm), so the base feeds no longer carry the whole correction back to them. A move of vb_drv still reaches them through the couplers and vb_vga, and with the limiter held on that loop has a gain of 1 to 2 from 6 to 92 MHz with phase to spare (doc/design_review.rst, case L3). Their threshold is a quiet replica on the same bias, which tracks every corner, where a copy of the PTAT current did not (it left the limiter pulling 18 mV at slow_hot without any drive).
 
 Wide single-finger PMOS mirrors
 -------------------------------
@@ -309,3 +309,30 @@ Cause
    The 2 kohm resistor that held each detector's base DC ended on vb_vga, an AC ground, and through the 0.6 pF coupler it loaded each driver base with 2 kohm. A degeneration of 1 kohm instead of 130 ohm in the detector changed nothing, which showed that the detector's own input was not the load.
 Fix
    8 kohm of rhigh holds the detector's base. It costs 0.23 dB at slow_hot. 20 kohm through 0.1 pF cost 0.15 dB, but the weaker detection left 1.62 V of V_CE at fast_hot and -6 dBm.
+
+Sum tank detuned by the limiter's detectors
+-------------------------------------------
+Symptom
+   With the limiter in place the least gain fell from 3.32 to 2.98 dB at slow_hot and rose from 11.25 to 11.44 dB at fast_cold, a spread of 8.46 dB over the corners (a signoff run of the circuit of commit 63c279b against the CI run of db87bcf).
+Cause
+   The detectors and their wiring add capacitance to each driver base, which the 1.4 pF couplers put on the sum tank, and its resonance moved down, away from the band at the slow corners and towards it at the fast ones.
+Fix
+   The sum coils were retuned from 72 to 69.5 pH (69 and 69.5 pH at every corner, 70.5 pH at three). The least gain is now 3.24 dB at slow_hot and 9.96 dB at fast_cold, a spread of 6.72 dB (states bench, commit fbb540d).
+
+Limiter too slow for a switched LO
+----------------------------------
+Symptom
+   With the LO switched on at once at -5 dBm, V_CE reached 1.853 V at fast_cold and 1.640 V at fast_hot within the first nanoseconds (doc/design_review.rst, case L1). With a linear rise over 4 ns the greatest V_CE was still 1.638 V at fast_hot, and over 16 ns 1.632 V at fast_cold.
+Cause
+   The limiter acts only when the detectors' current passes its threshold, at about -10 dBm of input at fast_cold as read from the 24 ns rise, and its sense node then has to fall by 0.2 to 0.4 V on a small current before the pull-down conducts. Below the threshold the driver is as unlimited as before.
+Fix
+   None in the circuit yet. Smaller mirror devices sped the onset up (1.606 V at fast_hot with a 4 ns rise) but left 1.690 V at fast_cold, and were not kept. The absolute maximum holds for a continuous LO and for a rise over 24 ns or more (1.599 V at fast_cold), and the datasheet says so. A faster limiter stays on signoff/pending (limiter_turn_on).
+
+Limiter acting on each load at a large LO
+-----------------------------------------
+Symptom
+   In the co-simulated function bench at fast_cold, 4 of 16 states lay in their sector at -9 dBm of LO input and 1 of 16 at -5 dBm, with an RMS phase error of 7.0 deg at -9 dBm and states up to 12.9 dB below state 0 at -5 dBm (make lo_window, commit fbb540d). The circuit of commit 437f180, without the limiter, kept all 16 states in sector at -9 dBm, with 0.66 deg of RMS phase error and 0.19 deg of drift.
+Cause
+   Not separated. The drift within each 4.5 ns slot (1.76 deg at -7 dBm) and the falling levels point at the limiter reacting to the current step of each load and releasing slowly, so that a state is read before the driver's bias has recovered.
+Fix
+   None yet. The LO window ends where the function bench fails at fast_cold (doc/datasheet.rst, section LO window), and the limiter's response to a load stays on signoff/pending (lo_window).
