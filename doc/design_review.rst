@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. The circuit of commit 0a62982 was read and run at the limits of its bias network, which gave cases J1 to J3. The bias network that replaced it feeds its PTAT share forward from a reference that iref alone feeds. Its netlist was read by a reviewer who had no part in it, from the kit's model files and the DC operating points used to size it and without simulation, which gave cases K1 to K3. That reading was of the first sizing. The leakage bleed, the larger vbe reference and Widlar and the larger ptat mirror devices came after it and were not read apart from their design, only simulated. The iref_off bench ran on the same netlist in the meantime and found a leakage path that the reading had missed (doc/failures.rst, section Leakage start of the fed-forward bias). Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
+Before design work began, concrete cases were worked through the plan of denvmod at the worst corner with real loads and parasitics, by hand calculation. A second reading of the plan added case C1, which was then simulated. The first whole circuit (commit f9cb2ae) was then read netlist by netlist and run at every corner, which gave cases D1 to D5. The collector resonators and the new neutralisation that fixed D1 and D2 were read by a reviewer who had no part in them and who simulated each case below at the corner named, which gave cases E1 to E4. The signed-off circuit (commit b0d69f0) was then read at its limits, which gave cases F1 to F4, and the plan for its second version was read before any simulation, which gave cases G1 to G5. The bias network built from that plan departs from it in one point, a PTAT share that is mirrored back into the reference, and that change was read apart from its design, with short runs at the corners named, which gave cases H1 to H4. The circuit of commit 0a62982 was read and run at the limits of its bias network, which gave cases J1 to J3. The bias network that replaced it feeds its PTAT share forward from a reference that iref alone feeds. Its netlist was read by a reviewer who had no part in it, from the kit's model files and the DC operating points used to size it and without simulation, which gave cases K1 to K3. That reading was of the first sizing. The leakage bleed, the larger vbe reference and Widlar and the larger ptat mirror devices came after it and were not read apart from their design, only simulated. The iref_off bench ran on the same netlist in the meantime and found a leakage path that the reading had missed (doc/failures.rst, section Leakage start of the fed-forward bias). The overdrive limiter of the driver and its bench (commit fbb540d) were read and run at their limits by a reviewer who had no part in them, which gave cases L1 to L7. Every case that held is listed here with its fix and with the test or run that now covers it. A case whose fix belongs to later work names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -120,13 +120,13 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - F2
      - At fast_cold the drive that slow_hot needs for -9 dBm out gives +1.7 dBm, and 0 dBm of available LO gives 57.6 mA of supply and 2.65 V on a driver collector, because the driver's mean current rises with drive.
      - high
-     - Not fixed yet. The driver keeps its grounded emitters, and an absolute maximum LO input and an LO window are to be given in the datasheet (case G2).
-     - to be covered by an overdrive bench at every corner and a large-signal states run over LO input (signoff/pending, lo_window)
+     - The driver keeps its grounded emitters and carries an overdrive limiter: degenerated detectors see the base swing on a DC bias of their own and pull vb_drv down by three times their excess current over 1.25 times a quiet replica's. The datasheet gives an absolute maximum LO input of -5 dBm for a continuous LO or one that rises over 24 ns or more, and an LO window (sections Absolute maximum ratings and LO window). The window is narrower than the 5 dB aimed at, because the limiter disturbs the states at fast_cold above -11 dBm (doc/failures.rst, section Limiter acting on each load at a large LO).
+     - overdrive_vce, overdrive_vcb, overdrive_mos and overdrive_supply rows at every corner (overdrive bench at -5 dBm); make lo_window; the window's width on signoff/pending (lo_window)
    * - F3
      - The power-up bench read the output 7.9 dB low, because gear steps of 4 ps damp the Q = 12 tanks.
      - medium
-     - The bias start-up is judged with the LO off against the operating point (startup bench). The output level after power-up is not yet judged at fine steps.
-     - bias_startup row at every corner; the power-up time stays open (signoff/pending, powerup)
+     - The powerup bench follows the supply current and the bias nodes against the operating point with the LO off, then runs the same ramp again at 2 ps trapezoidal steps with the LO switched on at 150 ns. Its level agrees with the level from the operating point at the same steps within 0.003 dB at every corner, and the power-up time is 45 to 97 ns (make powerup, commit fbb540d).
+     - make powerup at every corner (doc/datasheet.rst, section Power-up); bias_startup row at every corner
    * - F4
      - After a load from state 12 to state 1 at slow_hot the phase moved 1.0 deg and the level 0.42 dB between 2.2 and 9.7 ns after the load, because the DC current of the sum tank centre tap changed with the number of units not dumped.
      - low
@@ -140,13 +140,13 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - G2
      - A degenerated driver breaks the grounded-emitter driver, a plain current feed follows beta (0.56 to 1.86 times over the hbt corner), and a base feed with a time constant of tens of ns would let the compress bench read an unsettled gain.
      - high
-     - The driver keeps its grounded emitters and its base feed. A bias that holds its mean current under drive is left to the overdrive work.
-     - compress row with its settling check; the overdrive bench to come (signoff/pending, lo_window)
+     - The driver keeps its grounded emitters and its 1 kohm base feeds. Its mean current is held back by a limiter whose detectors have a DC bias of their own, so no slow feed is added. A first servo with its sense pair on the bases relaxed at 230 MHz (doc/failures.rst). The limiter does not act at the compression drive, and the compress row's settling check holds.
+     - compress row with its settling check; overdrive rows
    * - G3
      - The vga bases see about 4 kohm of feed against an r_pi of 20 to 35 kohm, so the vga expands under drive too, and the absolute maximum LO input lies near -6 dBm.
      - medium
-     - Not fixed yet. Device voltages are to be checked at the absolute maximum at every corner.
-     - the overdrive bench and its rows to come (signoff/pending, lo_window)
+     - The vga keeps its feeds. At the absolute maximum of -5 dBm the supply current stays within 1.29 times its value without drive and every MOS terminal pair within 1.36 V at every corner, so the absolute maximum is set by the driver's collector voltage.
+     - overdrive rows at every corner
    * - G4
      - Co-simulating the logic saves less than its share if the accuracy goal needs 1 ps gear steps, and new benches add to a CI that took 26.6 min.
      - medium
@@ -207,3 +207,53 @@ Before design work began, concrete cases were worked through the plan of denvmod
      - low
      - The documents describe the new network and give the gain and the supply current against iref.
      - make iref on commit 1111e88: 3.02, 3.32 and 3.58 dB of least gain at slow_hot for 90, 100 and 110 uA (datasheet, section Gain against iref)
+
+Review of the overdrive limiter
+-------------------------------
+
+The overdrive limiter of the driver and the overdrive bench (commit fbb540d) were read by a reviewer who had no part in them, with operating points at every corner, small-signal runs with the limiter held on by a smaller replica, DC sweeps of iref and vdd, and the overdrive deck cut to the first 2 ns after the LO is applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The overdrive bench read only the last 2 ns of 8. When the LO is switched on at -5 dBm, V_CE reaches 1.853 V at fast_cold and 1.640 V at fast_hot during the first nanoseconds, and the supply current 2.44 times its operating point at fast_cold, before the limiter pulls vb_drv down. Its sense node has to fall 0.2 to 0.4 V on a small current before the pull-down starts.
+     - high
+     - The absolute maximum is stated for a continuous LO and for an LO that rises over at least 24 ns. make lo_window runs the LO at -5 dBm with a linear 24 ns rise at fast_cold and fast_hot and judges every device over the whole run. A faster limiter is left to later work (signoff/pending, limiter_turn_on).
+     - overdrive rows (continuous LO); make lo_window, turn-on runs
+   * - L2
+     - Mismatch between the detectors and the replica (sigma about 8% of their current ratio) can start the limiter without drive. A replica 18% low (about 0.9% of dies) cuts the driver current by 6 to 16%, and one 22% low (about 0.16%) by 19 to 33%, near 1.8 dB of gain at slow_hot.
+     - medium
+     - Not changed. The 80 mismatch samples of the gain_mismatch row kept a least gain of 4.08 dB. Building the replica and the detectors of several instances each is left to the drawn driver (signoff/pending, limiter_mismatch).
+     - gain_mismatch and supply_spread rows on 80 samples
+   * - L3
+     - The correction is not feed-forward. A move of vb_drv reaches the detector bases through the driver bases and the 0.6 pF couplers (0.64 to 0.76 of it at 29 MHz) and through the bias line and vb_vga. With the limiter held on, the loop gain exceeds 1 from 6 to 92 MHz, with the phase at the upper crossing at -17 to -97 deg, so those states are stable. No stability row covers the loop.
+     - medium
+     - The comments and the failure record say so. A stability row with the limiter on is not built yet (signoff/pending, limiter_stability).
+     - the review's small-signal runs; overdrive rows
+   * - L4
+     - The supply current still changed by up to 4.4% between the last two 1 ns windows of the 8 ns run, and nothing checked it.
+     - low
+     - The overdrive post step fails when the supply current rises by more than 1% between its last two windows, because a current that still falls leaves every figure on the safe side. make lo_window runs the deck for 16 ns, since near the limiter's threshold the current still rose at 8 ns.
+     - overdrive bench; make lo_window
+   * - L5
+     - Without drive at fast_hot the pull-down conducts 1.45 uA, which lowers vb_drv by about 0.4 mV and the driver current by about 1.1%.
+     - low
+     - Not changed. The gain rows include it.
+     - gain row at every corner
+   * - L6
+     - window.py ended the window on the RMS phase error alone, so a sweep with states out of sector or a large gain error still gave a window.
+     - medium
+     - The window ends at the first level where the phase error, the gain error or the states in sector of any swept corner fails, or any device rating at any corner. The function sweep runs at slow_hot, typical and fast_cold.
+     - tests/test_window.py; make lo_window
+   * - L7
+     - The V_CE row holds the model's 1.6 V, which is the BV_CEO target of the Process Specification, whose pass/fail minimum is 1.4 V.
+     - low
+     - The datasheet gives the reason (section Absolute maximum ratings): BV_CEO is measured with the base open, and the specified -9 dBm output already puts about 1.40 V on the driver's collectors at 1.32 V.
+     - overdrive_vce row

@@ -27,63 +27,68 @@ The state table, the pin list and the figure definitions are those of the denvmo
 
 ## Results
 
-The figures come from the `signoff run` of commit db87bcf on a clean clone (`.ci/run` with an empty HOME, exit 0, SIGNOFF PASS for both configurations). Every figure but phase_drift, which is new, is the same as in the CI run of commit 995cc2c. There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers. The schematic runs of `make schematic` and `make mismatch_schematic` were last made on commit 7a4d3e3, before the present bias network, and are not repeated here.
+The figures come from the `signoff run` of commit 80ca9e9 on a clean clone (`.ci/run` with an empty HOME, exit 0, SIGNOFF PASS for both configurations). There the vga is simulated as drawn and extracted (capacitance only), and ppf, bias and driver as schematics with estimated wire loads. The corners are those of the denvmod architecture (section Corners): typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.14 V, -40 C and 85 C, wcs), fast_cold and fast_hot (ff, 1.32 V, -40 C and 85 C, bcs). Each cell gives the worst value with its corner, and the range over the corners that the row covers. The schematic runs of `make schematic` and `make mismatch_schematic` were last made on commit 7a4d3e3, before the present bias network, and are not repeated here.
 
 | Row | Limit | Extracted vga | Status |
 |---|---|---|---|
 | function_typical (states in sector) | at least 16 | 16 | met |
 | function (states in sector) | at least 16 | 16 at every corner | met |
 | phase_drift (span of the phase over the last ns of a 4.5 ns slot, own row) | at most 0.3 deg | 0.21 deg, fast_cold (0.11 to 0.21) | met |
-| rms_phase_error | at most 4 deg | 1.15 deg, fast_hot (0.93 to 1.15) | met |
-| rms_gain_error | at most 0.8 dB | 0.23 dB, fast_hot (0.18 to 0.23) | met |
-| gain | at least 0 dB | 3.32 dB, slow_hot (3.32 to 11.25) | met |
+| rms_phase_error | at most 4 deg | 1.20 deg, fast_hot (0.94 to 1.20) | met |
+| rms_gain_error | at most 0.8 dB | 0.21 dB, fast_hot (0.18 to 0.21) | met |
+| gain | at least 0 dB | 3.24 dB, slow_hot (3.24 to 9.96) | met |
 | input_reflection | at most -10 dB | -16.3 dB, slow_hot (-20.4 to -16.3) | met |
-| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.43 to 2.78 deg) and at 85 C (0.41 to 2.52 deg) | met |
-| gain_mismatch (least gain of every sample, own row) | at least 1 dB | 4.70 dB, 85 C sample 32 (6.69 to 9.81 dB at -40 C, 4.70 to 7.09 dB at 85 C) | met |
-| supply_spread (sigma over mean of the supply current, own row) | at most 0.04 | 0.038 at -40 C, 0.033 at 85 C | met |
-| compression (gain drop) | at most 1 dB | 0.11 dB, slow_hot (0.04 to 0.11) | met |
-| supply_power | at most 29 mW | 15.9 mW, typical | met |
+| mismatch_yield (share of 40 samples at or under 6 deg) | at least 0.9 | 40 of 40 at -40 C (0.44 to 2.87 deg) and at 85 C (0.44 to 2.67 deg) | met |
+| gain_mismatch (least gain of every sample, own row) | at least 1 dB | 4.08 dB, 85 C sample 7 (6.02 to 9.20 dB at -40 C, 4.08 to 6.49 dB at 85 C) | met |
+| supply_spread (sigma over mean of the supply current, own row) | at most 0.04 | 0.032 at -40 C, 0.028 at 85 C | met |
+| compression (gain drop) | at most 1 dB | 0.13 dB, slow_hot (0.03 to 0.13) | met |
+| supply_power | at most 29 mW | 16.2 mW, typical | met |
 | npn_headroom (least V_CE) | at least 0.3 V | 0.426 V, slow_cold | met |
-| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 79.2 deg, slow_cold (79.2 to 103.8) | met |
-| bias_startup (supply within 1% and line within 1 mV after a 1 ns ramp, own row) | at most 200 ns | 95.8 ns, slow_cold (52.8 to 95.8) | met |
+| bias_stability (phase margin, loop opened on the real loads) | at least 45 deg | 81.5 deg, slow_cold (81.5 to 103.4) | met |
+| bias_startup (supply within 1% and line within 1 mV after a 1 ns ramp, own row) | at most 200 ns | 97.5 ns, slow_cold (45.3 to 97.5) | met |
 | iref_zero_start (supply with iref at 0 from power-up over the operating point, own row) | at most 0.01 | 0.0050, slow_cold (0.0024 to 0.0050) | met |
-| iref_removed (supply 9 to 10 us after iref is removed over the operating point, own row) | at most 0.01 | 0.0051, slow_cold (0.0024 to 0.0051) | met |
-| iref_monotonic (least rise of the supply per 5 uA of iref from 0 to 150 uA, own row) | at least 0 | 72 uA, slow_cold (72 to 135) | met |
-| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | 0.19 deg, typical (0.07 to 0.19) | met |
+| iref_removed (supply 9 to 10 us after iref is removed over the operating point, own row) | at most 0.01 | 0.0050, slow_cold (0.0024 to 0.0050) | met |
+| iref_monotonic (least rise of the supply per 5 uA of iref from 0 to 150 uA, own row) | at least 0 | 73 uA, slow_cold (73 to 135) | met |
+| model_agreement (model against transistors, RMS phase error) | at most 1.5 deg | 0.16 deg, slow_hot (0.0003 to 0.16) | met |
 | logic_bench (failures, RTL and gates) | 0 | 0 | met |
 | logic_reset (outputs unknown after reset) | 0 | 0 | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.133 ns, 0.299 ns | met |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 0.640 ns, 0.126 ns | met |
 | flow_route (detailed-route violations) | 0 | 0 | met |
-| rms_phase_error_stretch | at most 2.5 deg | 0.99 deg, typical | met (stretch, gates nothing) |
-| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0007, slow_hot | met |
+| rms_phase_error_stretch | at most 2.5 deg | 1.03 deg, typical | met (stretch, gates nothing) |
+| common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0007, slow_cold | met |
 | stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | 1.023, fast_cold (1.023 to 1.029) | met |
+| overdrive_vce (greatest V_CE at the absolute maximum LO input, own row) | at most 1.6 V | 1.568 V, fast_hot (1.302 to 1.568) | met |
+| overdrive_vcb (greatest V_CB there, own row) | at most 3.8 V | 1.491 V, fast_hot (1.242 to 1.491) | met |
+| overdrive_mos (greatest voltage across any MOS terminal pair there, own row) | at most 1.6 V | 1.355 V, fast_cold (1.149 to 1.355) | met |
+| overdrive_supply (supply current there over its value without drive, own row) | at most 1.5 | 1.29, slow_cold (1.17 to 1.29) | met |
 
-The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 7.94 dB over the corners, from 3.32 dB at slow_hot to 11.25 dB at fast_cold, against the 7 dB aimed at (signoff/pending). iref sets the operating point through the logarithm of the PTAT stage, so 90 and 110 uA give 3.02 and 3.58 dB of least gain at slow_hot (doc/datasheet.rst, section Gain against iref), and with iref at 0 the macro draws at most 0.51% of its operating current (section Bias and iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench co-simulates the RTL of steer_ctrl in Icarus, so its states in sector come from the co-simulated logic. It found every state in its sector within 1.67 ns of its load edge and within 0.3 deg of its settled phase within 3.05 ns (fast_cold, doc/datasheet.rst, section Settling after a load). The model's additive noise floor lies between -142.1 and -138.1 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.10 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row.
+The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 6.72 dB over the corners, from 3.24 dB at slow_hot to 9.96 dB at fast_cold, within the 7 dB aimed at. iref sets the operating point through the logarithm of the PTAT stage, so 90 and 110 uA give 2.91 and 3.53 dB of least gain at slow_hot (doc/datasheet.rst, section Gain against iref), and with iref at 0 the macro draws at most 0.51% of its operating current (section Bias and iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench co-simulates the RTL of steer_ctrl in Icarus, so its states in sector come from the co-simulated logic. It found every state in its sector within 1.70 ns of its load edge and within 0.3 deg of its settled phase within 3.05 ns (fast_cold, doc/datasheet.rst, section Settling after a load). The model's additive noise floor lies between -142.2 and -139.2 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.09 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row. The driver's overdrive limiter holds every device within the kit's ratings at the absolute maximum LO input of -5 dBm, for a continuous LO or one that rises over 24 ns or more, and the LO window of every specification row is -12 to -11 dBm, 1 dB against the 5 dB aimed at (doc/datasheet.rst, sections Absolute maximum ratings and LO window; signoff/pending). `make powerup` gives a power-up time of 45 to 97 ns with the iref pin never above its operating voltage, and an output level after power-up within 0.003 dB of the level from the operating point.
 
 ### Run time
 
-The figures above come from the CI run of commit db87bcf. It took 22.3 minutes wall time on 8 cores, of which the two `signoff run` side by side took 21.3 minutes, with the two typical runs of `make function_accuracy` and `make function_gates` beside it for its whole length. The CI run of commit 95fd244, which differs only in 5 ns slots of the function bench, took 17.6 minutes with no other simulation beside it. `make test` samples the CPU time of every process that works in a bench's run folder or carries its SIGNOFF_DIR (denvmod/cpu.py, every 0.5 s) and prints it after the logs. In the run of db87bcf:
+The figures above come from the CI run of commit 80ca9e9. It took 21.6 minutes wall time on 8 cores with no other simulation beside it, of which the two `signoff run` side by side took 20.4 minutes. `make test` samples the CPU time of every process that works in a bench's run folder or carries its SIGNOFF_DIR (denvmod/cpu.py, every 0.5 s) and prints it after the logs. In the run of 80ca9e9:
 
 | Bench | Runs | CPU-min | Line of the CPU budget (CPU-min) |
 |---|---|---|---|
-| states | 85 | 48.2 | 50 |
-| function (co-simulated) | 5 | 28.8 | 30 |
-| compress | 5 | 16.7 | 25 |
-| iref_off | 5 | 4.9 | |
-| model | 5 | 4.3 | |
-| power | 1 | 3.2 | |
-| stability | 5 | 2.7 | |
-| startup | 5 | 2.2 | |
-| bias_loop | 5 | 1.2 | |
+| states | 85 | 52.5 | 50 |
+| function (co-simulated) | 5 | 29.3 | 30 |
+| compress | 5 | 24.0 | 25 |
+| overdrive | 5 | 8.3 | |
+| model | 5 | 6.5 | |
+| power | 1 | 4.5 | |
+| iref_off | 5 | 4.4 | |
+| stability | 5 | 2.9 | |
+| startup | 5 | 1.9 | |
+| bias_loop | 5 | 1.7 | |
 | common_mode | 5 | 1.0 | |
-| iref_off to common_mode together | | 19.5 | 30 |
-| flow and logic | 2 | 1.2 or more | not listed |
-| weights and DRC of the vga configuration | 6 | 1.2 | 10 |
-| faults | 4 | 4.1 | 15 |
-| all | 140 | 119.7 | about 180 |
+| overdrive to common_mode together | | 31.2 | 30 |
+| flow and logic | 2 | 1.0 or more | not listed |
+| weights and DRC of the vga configuration | 6 | 1.0 | 10 |
+| faults | 4 | 6.3 | 15 |
+| all | 145 | 145.7 | about 180 |
 
-A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s. That matters only for the flow, whose hundreds of short processes the sampler mostly misses: a separate `signoff sim` of the flow and logic benches was charged 0.9 CPU-min, against 1.6 CPU-min that /usr/bin/time gave for the whole command. A function run took 5.6 CPU-min at typical in the record of `make function_accuracy` and 5.8 CPU-min on average in CI. With slots of 5 ns its five runs took 31.7 CPU-min in the run of 95fd244, over their line, so the slots are now 4.5 ns. The gate-level function bench, kept as `make function_gates`, takes about 19 CPU-min at the same steps. No power-up time is given yet (signoff/pending, doc/failures.rst). The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
+The states bench and the small benches together lie over their lines by 2.5 and 1.2 CPU-min (signoff/pending, cpu_lines). The states bench took 48.2 CPU-min in the CI run of db87bcf, before the limiter added its devices to every operating point. A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s. That matters only for the flow, whose hundreds of short processes the sampler mostly misses. The datasheet's make targets run outside CI: `make powerup` took 126 CPU-min for its five corners, the overdrive sweep of `make lo_window` 128 CPU-min, and its two turn-on runs 14 CPU-min. The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
 
 ## Set-up
 
