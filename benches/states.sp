@@ -64,7 +64,7 @@ while $k < 16
     let vce = widlar_vce
   end
 
-  * the driver's overdrive sense pair and its replica sit on 150 ohm emitter resistors
+  * the driver's overdrive sense pair and its replica sit on emitter resistors of about 130 ohm
   let sense_p_vce = v(xdut.xcore.xdrv.sense) - v(xdut.xcore.xdrv.se_p)
   let sense_n_vce = v(xdut.xcore.xdrv.sense) - v(xdut.xcore.xdrv.se_n)
   let replica_vce = v(xdut.xcore.xdrv.replica) - v(xdut.xcore.xdrv.se_r)

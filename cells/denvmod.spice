@@ -54,8 +54,8 @@ lcol_qb lcol_q2 col_qb 210p
 * typical with the neutralised driver (125 to 155 pH), q = 12. 10 ohm damps the common mode
 * (driver block bench) and drops 48 mV at typical, the whole current of both vgas in every state.
 * the driver's limiter loads each base with its detector, and 72 pH then gave a least gain of
-* 2.98 dB at slow_hot and 11.44 dB at fast_cold. 69.5 pH gives 3.24 and 9.96 dB (states bench
-* at every corner, 69, 70.5 and 72 pH tried).
+* 2.98 dB at slow_hot and 11.44 dB at fast_cold. 69.5 pH gives 3.24 and 9.96 dB (states bench;
+* 69 and 69.5 pH run at every corner, 70.5 pH at three).
 ls_p sum_p ls_p1 69.5p
 rs_p ls_p1 sum_ct 0.878
 ls_n sum_n ls_n1 69.5p

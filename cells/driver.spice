@@ -53,8 +53,9 @@ xre_n se_n vss vss rppd w=2e-6 l=1.08e-6
 xcsb_p sb_p base_p cap_cmim w=20u l=20u
 xcsb_n sb_n base_n cap_cmim w=20u l=20u
 
-* 8k to vb_vga holds the sense dc against the rectified base current and loads each base with
-* about 0.2 db of gain at slow_hot; 2k cost 0.35 db and 20k through 0.1 pf left v_ce 1.62 v at -6 dbm
+* 8k to vb_vga holds the sense dc against the rectified base current. before the sum coils were
+* retuned it cost 0.23 db of least gain at slow_hot, 2k cost 0.35 db, and 20k through 0.1 pf cost
+* 0.18 db but left 1.62 v of v_ce at fast_hot and -6 dbm
 xrsb_p sense_bias sb_p vss rhigh w=0.5e-6 l=2.94e-6
 xrsb_n sense_bias sb_n vss rhigh w=0.5e-6 l=2.94e-6
 

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from denvmod import function, tone
+
 CONFIG = Path("signoff/denvmod.toml")
 OVERDRIVE_DECK = Path("benches/overdrive.sp")
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_lo_dbm_(?P<level>-?\d+(\.\d+)?)$")
@@ -51,13 +53,10 @@ def absolute_maximum(deck=OVERDRIVE_DECK):
 def least_level(run):
     """Least level of the 16 states against state 0 from the function_states.csv of a function run."""
     try:
-        lines = (Path(run) / "function_states.csv").read_text().split()
-        columns = lines[0].split(",")
-        index = columns.index("level_db")
-        levels = [float(line.split(",")[index]) for line in lines[1:]]
-    except (OSError, IndexError, ValueError) as error:
+        levels = [row["level_db"] for row in function.read_table(Path(run) / "function_states.csv").values()]
+    except (tone.ToneError, KeyError, IndexError) as error:
         raise WindowError(f"{run}: no state table ({error})") from error
-    if len(levels) < 16:
+    if len(levels) < STATES:
         raise WindowError(f"{run}: {len(levels)} states in the state table")
     return min(levels)
 
