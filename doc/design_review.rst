@@ -140,12 +140,12 @@ Before design work began, concrete cases were worked through the plan of denvmod
    * - G2
      - A degenerated driver breaks the grounded-emitter driver, a plain current feed follows beta (0.56 to 1.86 times over the hbt corner), and a base feed with a time constant of tens of ns would let the compress bench read an unsettled gain.
      - high
-     - The driver keeps its grounded emitters and its 1 kohm base feeds. Its mean current is held back by a limiter whose detectors have a DC bias of their own, so no slow feed is added. A first servo with its sense pair on the bases relaxed at 230 MHz (doc/failures.rst). The limiter does not act at the compression drive, and the compress row's settling check holds.
+     - The driver keeps its grounded emitters and its 1 kohm base feeds. Its mean current is held back by a limiter whose detectors have a DC bias of their own, so no slow feed is added. A first servo with its sense pair on the bases relaxed at 230 MHz (doc/failures.rst). The compress row's settling check holds at every corner (CI run of 80ca9e9); whether the limiter acts at the compression drive was not read apart.
      - compress row with its settling check; overdrive rows
    * - G3
      - The vga bases see about 4 kohm of feed against an r_pi of 20 to 35 kohm, so the vga expands under drive too, and the absolute maximum LO input lies near -6 dBm.
      - medium
-     - The vga keeps its feeds. At the absolute maximum of -5 dBm the supply current stays within 1.29 times its value without drive and every MOS terminal pair within 1.36 V at every corner, so the absolute maximum is set by the driver's collector voltage.
+     - The vga keeps its feeds. At the absolute maximum of -5 dBm the supply current stays within 1.29 times its value without drive and every MOS terminal pair within 1.36 V at every corner (CI run of 80ca9e9). Of the device voltages, the driver's V_CE comes closest to its rating, 1.568 V at fast_hot.
      - overdrive rows at every corner
    * - G4
      - Co-simulating the logic saves less than its share if the accuracy goal needs 1 ps gear steps, and new benches add to a CI that took 26.6 min.

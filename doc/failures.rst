@@ -308,7 +308,7 @@ Symptom
 Cause
    The 2 kohm resistor that held each detector's base DC ended on vb_vga, an AC ground, and through the 0.6 pF coupler it loaded each driver base with 2 kohm. A degeneration of 1 kohm instead of 130 ohm in the detector changed nothing, which showed that the detector's own input was not the load.
 Fix
-   8 kohm of rhigh holds the detector's base. It costs 0.23 dB at slow_hot. 20 kohm through 0.1 pF cost 0.15 dB, but the weaker detection left 1.62 V of V_CE at fast_hot and -6 dBm.
+   8 kohm of rhigh holds the detector's base. It cost 0.23 dB at slow_hot before the sum coils were retuned (section Sum tank detuned by the limiter's detectors). 20 kohm through 0.1 pF cost 0.18 dB, but the weaker detection left 1.62 V of V_CE at fast_hot and -6 dBm.
 
 Sum tank detuned by the limiter's detectors
 -------------------------------------------
