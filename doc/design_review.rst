@@ -257,3 +257,8 @@ The overdrive limiter of the driver and the overdrive bench (commit fbb540d) wer
      - low
      - The datasheet gives the reason (section Absolute maximum ratings): BV_CEO is measured with the base open, and the specified -9 dBm output already puts about 1.40 V on the driver's collectors at 1.32 V.
      - overdrive_vce row
+   * - L8
+     - A load within the LO window at fast_cold takes the driver collectors above 1.6 V and settles late. Ratings were read with the state held, settling at -25 dBm.
+     - medium
+     - Datasheet narrowed (signoff/pending, limiter_load).
+     - none (later load run)

@@ -33,7 +33,7 @@ The figures come from the `signoff run` of commit 80ca9e9 on a clean clone (`.ci
 |---|---|---|---|
 | function_typical (states in sector) | at least 16 | 16 | met |
 | function (states in sector) | at least 16 | 16 at every corner | met |
-| phase_drift (span of the phase over the last ns of a 4.5 ns slot, own row) | at most 0.3 deg | 0.21 deg, fast_cold (0.11 to 0.21) | met |
+| phase_drift (span of the phase over the last ns of a 4.5 ns slot, LO input -25 dBm, 500 MHz clock, own row) | at most 0.3 deg | 0.21 deg, fast_cold (0.11 to 0.21) | met |
 | rms_phase_error | at most 4 deg | 1.20 deg, fast_hot (0.94 to 1.20) | met |
 | rms_gain_error | at most 0.8 dB | 0.21 dB, fast_hot (0.18 to 0.21) | met |
 | gain | at least 0 dB | 3.24 dB, slow_hot (3.24 to 9.96) | met |
@@ -58,12 +58,12 @@ The figures come from the `signoff run` of commit 80ca9e9 on a clean clone (`.ci
 | rms_phase_error_stretch | at most 2.5 deg | 1.03 deg, typical | met (stretch, gates nothing) |
 | common_mode_stability (ring-down ratio, own row) | at most 0.1 | 0.0007, slow_cold | met |
 | stability (least mu from 1 to 60 GHz, every state, own row) | at least 1 | 1.023, fast_cold (1.023 to 1.029) | met |
-| overdrive_vce (greatest V_CE at the absolute maximum LO input, own row) | at most 1.6 V | 1.568 V, fast_hot (1.302 to 1.568) | met |
-| overdrive_vcb (greatest V_CB there, own row) | at most 3.8 V | 1.491 V, fast_hot (1.242 to 1.491) | met |
-| overdrive_mos (greatest voltage across any MOS terminal pair there, own row) | at most 1.6 V | 1.355 V, fast_cold (1.149 to 1.355) | met |
-| overdrive_supply (supply current there over its value without drive, own row) | at most 1.5 | 1.29, slow_cold (1.17 to 1.29) | met |
+| overdrive_vce (greatest V_CE at the absolute maximum LO input, state 0 held, own row) | at most 1.6 V | 1.568 V, fast_hot (1.302 to 1.568) | met |
+| overdrive_vcb (greatest V_CB there, state 0 held, own row) | at most 3.8 V | 1.491 V, fast_hot (1.242 to 1.491) | met |
+| overdrive_mos (greatest voltage across any MOS terminal pair there, state 0 held, own row) | at most 1.6 V | 1.355 V, fast_cold (1.149 to 1.355) | met |
+| overdrive_supply (supply current there over its value without drive, state 0 held, own row) | at most 1.5 | 1.29, slow_cold (1.17 to 1.29) | met |
 
-The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 6.72 dB over the corners, from 3.24 dB at slow_hot to 9.96 dB at fast_cold, within the 7 dB aimed at. iref sets the operating point through the logarithm of the PTAT stage, so 90 and 110 uA give 2.91 and 3.53 dB of least gain at slow_hot (doc/datasheet.rst, section Gain against iref), and with iref at 0 the macro draws at most 0.51% of its operating current (section Bias and iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench co-simulates the RTL of steer_ctrl in Icarus, so its states in sector come from the co-simulated logic. It found every state in its sector within 1.70 ns of its load edge and within 0.3 deg of its settled phase within 3.05 ns (fast_cold, doc/datasheet.rst, section Settling after a load). The model's additive noise floor lies between -142.2 and -139.2 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.09 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row. The driver's overdrive limiter holds every device within the kit's ratings at the absolute maximum LO input of -5 dBm, for a continuous LO or one that rises over 24 ns or more (the rise run at fast_cold and fast_hot), and the LO window of every specification row is -12 to -11 dBm, 1 dB against the 5 dB aimed at (doc/datasheet.rst, sections Absolute maximum ratings and LO window; signoff/pending). `make powerup` gives a power-up time of 45 to 97 ns with the iref pin never above its operating voltage, and an output level after power-up within 0.003 dB of the level from the operating point.
+The model rows, the logic rows and the flow rows are judged on the model, the Icarus simulation and the flow of steer_ctrl respectively. The least gain spans 6.72 dB over the corners, from 3.24 dB at slow_hot to 9.96 dB at fast_cold, within the 7 dB aimed at. iref sets the operating point through the logarithm of the PTAT stage, so 90 and 110 uA give 2.91 and 3.53 dB of least gain at slow_hot (doc/datasheet.rst, section Gain against iref), and with iref at 0 the macro draws at most 0.51% of its operating current (section Bias and iref). The mismatch rows share the 80 states runs of mismatch_yield, so they cost no run of their own. The function bench co-simulates the RTL of steer_ctrl in Icarus, so its states in sector come from the co-simulated logic. At -25 dBm of LO input and a 500 MHz clock it found every state in its sector within 1.70 ns of its load edge and within 0.3 deg of its settled phase within 3.05 ns (fast_cold, doc/datasheet.rst, section Settling after a load). Within the LO window at fast_cold a load does not settle to 0.3 deg within that time, and its phase drifts by more than 0.3 deg over the last nanosecond of a slot, which fails the phase_drift limit. The model's additive noise floor lies between -142.2 and -139.2 dBc/Hz at -9 dBm output, and its four-element array loses at most 0.09 dB of main beam and raises the sidelobes by at most 0.78 dB (doc/model.rst, doc/datasheet.rst). Three planted faults in the project configuration (the driver's neutralisation returned to its own side, the ppf's first stage turned the wrong way, and the old steering lines dropped at the load edge) and the layout fault of the vga configuration were each caught. `signoff run signoff/vga.toml` in the same run passed DRC, LVS, extraction and the weight phase row. With the state held, the driver's overdrive limiter holds every device within the kit's ratings at the absolute maximum LO input of -5 dBm, for a continuous LO or one that rises over 24 ns or more (the rise run at fast_cold and fast_hot). Through a load the ratings are not met, because within the LO window a load at fast_cold takes the driver collectors above 1.6 V for a few LO cycles, and device voltages through a load were not read at the absolute maximum. The LO window of every specification row, with the state held for the device ratings, is -12 to -11 dBm, 1 dB against the 5 dB aimed at (doc/datasheet.rst, sections Absolute maximum ratings and LO window; signoff/pending). `make powerup` gives a power-up time of 45 to 97 ns with the iref pin never above its operating voltage, and an output level after power-up within 0.003 dB of the level from the operating point.
 
 ### Run time
 
