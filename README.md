@@ -88,7 +88,7 @@ The figures above come from the CI run of commit 80ca9e9. It took 21.6 minutes w
 | faults | 4 | 6.3 | 15 |
 | all | 145 | 145.7 | about 180 |
 
-The states bench and the small benches together lie over their lines by 2.5 and 1.2 CPU-min (signoff/pending, cpu_lines). The CI run of commit 03f1904, which changed only documents and the pending list, ran on another 8-core machine with no other simulation beside it and took 30.5 minutes wall time and 206.1 CPU-min for the signoff runs (212 CPU-min for the whole of `.ci/run`), over both lines. Every bench took 1.3 to 1.6 times its time in the run of 80ca9e9 (states 68.4, function 43.0, compress 36.1 CPU-min), and both configurations ended SIGNOFF PASS. The states bench took 48.2 CPU-min in the CI run of db87bcf, before the limiter added its devices to every operating point. A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s. That matters only for the flow, whose hundreds of short processes the sampler mostly misses. The datasheet's make targets run outside CI: `make powerup` took 126 CPU-min for its five corners, the overdrive sweep of `make lo_window` 128 CPU-min, and its two turn-on runs 14 CPU-min. The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
+In that run the states bench and the small benches together lay over their lines by 2.5 and 1.2 CPU-min (signoff/pending, cpu_lines). The CI run of commit 03f1904, which changed only documents and the pending list, ran on another 8-core machine with no other simulation beside it and took 30.5 minutes wall time and 206.1 CPU-min for the signoff runs (212 CPU-min for the whole of `.ci/run`), over both lines. Each transistor-level bench of the specification rows took 1.3 to 1.6 times its CPU time in the run of 80ca9e9, so the states, function and compress benches (68.4, 43.0 and 36.1 CPU-min) and the small benches together (46.1) all lay over their lines. Both configurations ended SIGNOFF PASS. The states bench took 48.2 CPU-min in the CI run of db87bcf, before the limiter added its devices to every operating point. A run is charged the time of its processes at their last sample, so each can read short by up to 0.5 s. That matters only for the flow, whose hundreds of short processes the sampler mostly misses. The datasheet's make targets run outside CI: `make powerup` took 126 CPU-min for its five corners, the overdrive sweep of `make lo_window` 128 CPU-min, and its two turn-on runs 14 CPU-min. The crossed corners of doc/crossed_corners.rst were run once outside CI on an earlier circuit and met every row.
 
 ## Set-up
 
